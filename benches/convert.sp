@@ -1,0 +1,83 @@
+GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three windows
+* The converter as transistors (spice/goolic.spice) drives its CLK load, the kit's buffer
+* cell sg13g2_buf_2 (the counter's clock pin, whose output clocks the counter) and 50 fF
+* of wiring. The counter, rtl/goolic_counter.sv compiled by Icarus into
+* build/rtl/goolic_counter.vvp, runs as itself in d_cosim between adc_bridge and
+* dac_bridge models with explicit 1 ps delays. Bench clock: 5 MHz from a voltage source
+* with 1 ns edges through 1 kohm, so a window is 96 cycles = 19.2 us and a window period
+* (window and gap) 104 cycles; its phase drifts against the ring's clock from window to
+* window. 5 MHz keeps the transient short while the converter's clock (7-17 MHz over the
+* corners) still runs well above the bench clock, as the counter needs (its clk_cco
+* domain stops within two bench cycles of the window's close).
+* Sequence: EN low (PARK) from the operating point with the input current flowing; EN
+* rises at 0.3 us; the counter's reset is released at 0.45 us; its first window opens at
+* 1.3 us and its reads come at 21.3, 42.1 and 62.9 us. The post script
+* (benches/lib/post_convert.py) reads convert.dat and prints code_err for each window,
+* fs_mhz (CLK averaged over its whole periods after the first ten) and fs_counts.
+* .param iin sets the input current, so the deck runs at another current as it is.
+* Time step: at most 0.1 ns. xtrtol=7 keeps ngspice's usual truncation-error control for
+* the analog circuit (with any XSPICE device ngspice would otherwise lower trtol to 1,
+* which only adds time points; the XSPICE devices here are digital).
+.include $ROOT/spice/ifc_core.spice
+.include $ROOT/spice/goolic.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param iin=2u
+.param fref=5meg
+.param ten=0.3u
+.param trst=0.45u
+
+vdd vdd 0 {vdd}
+* Sensing path: ideal sink || 500 Mohm || 2 pF.
+isense iin 0 {iin}
+rsense iin 0 500meg
+csense iin 0 2p
+* Enable: 1 ns edge through 1 kohm.
+ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+ren en_src en 1k
+
+xdut vdd 0 iin en clk goolic
+
+* CLK load: the counter's clock pin (kit buffer, on its own supply so the IP's current
+* stays apart) and 50 fF of wiring; 5 fF of clock tree after the pin.
+vddl vddl 0 {vdd}
+xload clk_pin clk vddl 0 sg13g2_buf_2
+cpin clk_pin 0 5f
+cwire clk 0 50f
+
+* Bench clock and the counter's reset (low, with a falling edge at 5 ns, released at
+* trst), each a voltage source with 1 ns edges through 1 kohm into 5 fF of pin.
+vref ref_src 0 pulse(0 {vdd} {0.5/fref} 1n 1n {0.5/fref-1n} {1/fref})
+rref ref_src clkref 1k
+cref clkref 0 5f
+vrst rst_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 {trst} 0 {trst+1n} {vdd})
+rrst rst_src rstn 1k
+crst rstn 0 5f
+
+* The counter. Inputs: clk_ref rst_n clk_cco en; outputs: count[15:0] (MSB first), valid.
+aadc [clkref rstn clk_pin en] [d_clkref d_rstn d_clk d_en] adcb
+.model adcb adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+acnt [d_clkref d_rstn d_clk d_en]
++ [d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ d_valid] cnt
+.model cnt d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/goolic_counter.vvp"]
++ delay=1p
+* Outputs as 0 / 1 V levels; an unknown bit reads 0.5 V and makes the code fractional.
+adac [d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ d_valid]
++ [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid] dacb
+.model dacb dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p
+bcode code 0 v = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6)
++ + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10) + 2048*v(c11) + 4096*v(c12)
++ + 8192*v(c13) + 16384*v(c14) + 32768*v(c15)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(clkref) v(code) v(valid)
+set xtrtol=7
+tran 0.1n 63.2u 0 0.1n
+wrdata convert.dat v(clk) v(clkref) v(code) v(valid)
+.endc
+.end

@@ -1,0 +1,50 @@
+"""The main job: the whole converter at the typical corner, at one input current.
+
+    python3 benches/convert_at.py 200n      (make convert IIN=200n)
+
+Checks that the current is a plain SPICE number (20n, 2u, 1.5e-6, 0; an 'A' may follow)
+within 0 to 4 uA, then runs the convert bench (benches/convert.sp: transistors, the
+counter RTL in d_cosim, three windows of a fast bench clock) at the typical corner
+through `signoff sim`, and prints what it measured: the clock frequency, each window's
+code and the code that the product's 32.768 kHz window would give. Exits 2 on a
+malformed current, 1 when the simulation or its measurement fails.
+"""
+
+import re
+import subprocess
+import sys
+
+SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER = re.compile(r"^([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)([fpnum]?)[aA]?$")
+I_MAX = 4e-6   # twice full scale: over-range is shown, the transient stays short
+
+
+def parse_current(text):
+    """The current in amperes, or ValueError with the reason."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"IIN={text!r} is not a current such as 200n, 2u or 1.5e-6")
+    amps = float(match.group(1)) * SUFFIX[match.group(2)]
+    if amps > I_MAX:
+        raise ValueError(f"IIN={text!r} is above {I_MAX * 1e6:g} uA, twice the full scale")
+    return amps
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: convert_at.py CURRENT (for example 200n)", file=sys.stderr)
+        return 2
+    try:
+        amps = parse_current(argv[1])
+    except ValueError as err:
+        print(f"convert: {err}", file=sys.stderr)
+        return 2
+    command = ["signoff", "sim", "signoff/goolic.toml", "convert", "--corner", "tt",
+               "--at", f"iin={amps:.6g}"]
+    print(f"convert: {amps * 1e9:.4g} nA at the typical corner: {' '.join(command)}")
+    done = subprocess.run(command, check=False)
+    return 0 if done.returncode == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

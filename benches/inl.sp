@@ -1,0 +1,56 @@
+GOOLIC inl: frequency at seven log-spaced currents, 20 nA to 2 uA, INL after an end-point fit
+* Whole converter as transistors. For each current the input settles with EN low (the
+* operating point is solved parked), EN rises through 1 kohm with a 1 ns edge, and CLK is
+* written for the post script (benches/lib/post_inl.py), which averages at least 20 whole
+* periods after the first two edges and fits the end points.
+* Time step bounded by the ramp slope: max step = C x 2 mV / I, C = 140 fF.
+.include $ROOT/spice/ifc_core.spice
+.include $ROOT/spice/goolic.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param iin=2u
+.param ten=50n
+
+vdd vdd 0 {vdd}
+* Sensing path: the sensed current, with the source's 500 Mohm and 2 pF.
+isense iin 0 {iin}
+rsense iin 0 500meg
+csense iin 0 2p
+* EN with a real edge through a source resistance.
+ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+ren en_src en 1k
+xdut vdd 0 iin en clk goolic
+* CLK load: the counter's clock pin (a kit buffer, on its own supply) and 50 fF of wiring.
+vddl vddl 0 {vdd}
+xload clk_pin clk vddl 0 sg13g2_buf_2
+cwire clk 0 50f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk)
+let cur = vector(7)
+let cur[0] = 20n
+let cur[1] = 43.09n
+let cur[2] = 92.83n
+let cur[3] = 200n
+let cur[4] = 430.9n
+let cur[5] = 928.3n
+let cur[6] = 2u
+let k = 0
+while k < 7
+  let c = cur[k]
+  alterparam iin = $&c
+  reset
+* about 26 periods at 10 MHz/2 uA scaled to the current, with margin for a slow ring
+  let tstop = 50n + 26 * 2.6e-13 / c
+  let tmax = 140f * 2m / c
+  tran $&tmax $&tstop 0 $&tmax
+  set kk = $&k
+  wrdata inl_{$kk}.dat v(clk)
+  echo "inl_point $kk $&c $&tmax inl_{$kk}.dat"
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

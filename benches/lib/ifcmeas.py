@@ -1,0 +1,254 @@
+"""Measurements of the converter's benches: frequency, INL, code error, full-scale code.
+
+Product code: every figure that a bench prints from a waveform goes through here.
+Each function refuses input it cannot measure (MeasureError) rather than return a
+zero or a guess: an empty or ragged file, a non-number, time that does not rise,
+too few whole periods, a step coarser than the bench promised.
+
+    frequency   f = (N - 1) / (t_N - t_1) over N like-edge crossings, whole periods only
+    INL         max |f_k - (f_1 + (I_k - I_1) (f_n - f_1) / (I_n - I_1))| / f_n, end-point fit
+    code error  |code_w - f T_window| for each window w
+    full scale  f(I_FS) x WINDOW_CYCLES / 32768 Hz, the code of the product's window
+"""
+
+import math
+import re
+
+F_REF_PRODUCT = 32768.0  # Hz, the product's bench clock (architecture: goolic_counter)
+
+
+class MeasureError(ValueError):
+    """A waveform or value list that cannot give the figure asked for."""
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: not finite: {text!r}")
+    return value
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file of one scale and one or more vectors.
+
+    Accepts 'set wr_singlescale' files (t v1 v2 ...) and the default layout of
+    (t v1 t v2 ...) pairs, with or without a 'set wr_vecnames' header line.
+    Returns (t, [v1, v2, ...]) as lists of floats.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as err:
+        raise MeasureError(f"{path}: {err.strerror}") from None
+    if lines and not _is_number(lines[0][0]):
+        lines = lines[1:]  # vector names
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    width = len(lines[0])
+    if width < 2:
+        raise MeasureError(f"{path}: a row needs a time and a value")
+    rows = []
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != width:
+            raise MeasureError(f"{path}: row {number} has {len(fields)} fields, not {width}")
+        rows.append([_number(text, f"{path}: row {number}") for text in fields])
+    columns = list(zip(*rows))
+    paired = width % 2 == 0 and width > 2 and all(
+        columns[k] == columns[0] for k in range(2, width, 2))
+    t = list(columns[0])
+    values = [list(columns[k]) for k in (range(1, width, 2) if paired else range(1, width))]
+    for k in range(1, len(t)):
+        if not t[k] > t[k - 1]:
+            raise MeasureError(f"{path}: time does not rise at row {k + 1}")
+    return t, values
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level on the given edge, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    if len(t) != len(v) or len(t) < 2:
+        raise MeasureError("time and value lists differ in length or are too short")
+    sign = 1.0 if edge == "rise" else -1.0
+    found = []
+    for k in range(1, len(t)):
+        before = sign * (v[k - 1] - level)
+        after = sign * (v[k] - level)
+        if before < 0.0 <= after:
+            share = before / (before - after)
+            found.append(t[k - 1] + share * (t[k] - t[k - 1]))
+    return found
+
+
+def mean_frequency(t, v, level, edge="rise", skip=2, min_periods=20, max_step=None):
+    """Frequency averaged over whole periods: (N - 1) / (t_last - t_first).
+
+    skip drops the first crossings (start-up); at least min_periods whole periods
+    must follow. With max_step, the waveform's largest time step must not exceed
+    it (the bench's bound from the ramp slope), else the edges are not resolved.
+    """
+    if min_periods < 1:
+        raise MeasureError("min_periods must be at least 1")
+    if max_step is not None:
+        widest = max(t[k] - t[k - 1] for k in range(1, len(t)))
+        if widest > max_step * (1.0 + 1e-6):
+            raise MeasureError(f"time step {widest:.3e} s exceeds the bound {max_step:.3e} s")
+    edges = crossings(t, v, level, edge)[skip:]
+    periods = len(edges) - 1
+    if periods < min_periods:
+        raise MeasureError(f"{periods} whole periods after skipping {skip} edges, "
+                           f"fewer than {min_periods}")
+    return periods / (edges[-1] - edges[0])
+
+
+def mean_over(t, y, t0, t1):
+    """Time average of y from t0 to t1 (trapezoids, ends interpolated)."""
+    if len(t) != len(y) or len(t) < 2:
+        raise MeasureError("time and value lists differ in length or are too short")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"averaging span {t0:.4e}..{t1:.4e} s lies outside the waveform")
+
+    def at(time):
+        for k in range(1, len(t)):
+            if t[k] >= time:
+                share = (time - t[k - 1]) / (t[k] - t[k - 1])
+                return y[k - 1] + share * (y[k] - y[k - 1])
+        return y[-1]
+
+    knots = [(t0, at(t0))] + [(t[k], y[k]) for k in range(len(t)) if t0 < t[k] < t1] + [(t1, at(t1))]
+    area = sum(0.5 * (knots[k][1] + knots[k - 1][1]) * (knots[k][0] - knots[k - 1][0])
+               for k in range(1, len(knots)))
+    return area / (t1 - t0)
+
+
+def inl_endpoint_pct(currents, freqs):
+    """INL after an end-point fit, in % of full scale (the frequency at the largest current)."""
+    if len(currents) != len(freqs):
+        raise MeasureError("currents and frequencies differ in number")
+    if len(currents) < 3:
+        raise MeasureError("an end-point fit needs at least three points")
+    for value in list(currents) + list(freqs):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0.0):
+            raise MeasureError(f"not a finite non-negative value: {value!r}")
+    points = sorted(zip(currents, freqs))
+    if any(points[k][0] == points[k - 1][0] for k in range(1, len(points))):
+        raise MeasureError("two points at the same current")
+    (i_lo, f_lo), (i_hi, f_hi) = points[0], points[-1]
+    if not f_hi > 0.0:
+        raise MeasureError("full-scale frequency is not positive")
+    slope = (f_hi - f_lo) / (i_hi - i_lo)
+    worst = max(abs(f - (f_lo + (i - i_lo) * slope)) for i, f in points)
+    return 100.0 * worst / f_hi
+
+
+def fs_counts(f_hz, window_cycles, f_ref=F_REF_PRODUCT):
+    """Code that the product's window gives at frequency f_hz."""
+    if not (f_hz >= 0.0 and math.isfinite(f_hz)):
+        raise MeasureError(f"frequency not finite and non-negative: {f_hz!r}")
+    if not (isinstance(window_cycles, int) and window_cycles > 0):
+        raise MeasureError(f"window cycles must be a positive integer: {window_cycles!r}")
+    if not f_ref > 0.0:
+        raise MeasureError("reference frequency must be positive")
+    return f_hz * window_cycles / f_ref
+
+
+_WINDOW_LINE = re.compile(r"localparam\s+int\s+unsigned\s+WINDOW_CYCLES\s*=\s*(\d+)\s*;")
+
+
+def window_cycles_from_rtl(path):
+    """The counter's window length in bench-clock cycles, read from its one RTL line."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as err:
+        raise MeasureError(f"{path}: {err.strerror}") from None
+    found = _WINDOW_LINE.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} WINDOW_CYCLES lines, not one")
+    cycles = int(found[0])
+    if cycles < 1:
+        raise MeasureError(f"{path}: WINDOW_CYCLES is {cycles}")
+    return cycles
+
+
+def code_errors(codes, f_hz, window_s):
+    """|code - f x window| for each window's code."""
+    if not codes:
+        raise MeasureError("no window codes")
+    if not (f_hz >= 0.0 and math.isfinite(f_hz)) or not (window_s > 0.0 and math.isfinite(window_s)):
+        raise MeasureError("frequency and window must be finite, the window positive")
+    errors = []
+    for code in codes:
+        if not (isinstance(code, int) and 0 <= code <= 65535):
+            raise MeasureError(f"not a 16-bit code: {code!r}")
+        errors.append(abs(code - f_hz * window_s))
+    return errors
+
+
+def log_points(lo, hi, count):
+    """count log-spaced values from lo to hi, both ends included."""
+    if count < 2 or not 0.0 < lo < hi:
+        raise MeasureError("log_points needs 0 < lo < hi and at least two points")
+    ratio = (hi / lo) ** (1.0 / (count - 1))
+    return [lo * ratio ** k for k in range(count)]
+
+
+def read_points(log_path, tag, count):
+    """The 'TAG INDEX VALUE MAX_STEP FILE' lines that a sweeping deck echoes into its log.
+
+    Returns [(value, max_step, file)] for indices 0..count-1; a missing, repeated or
+    garbled line is an error.
+    """
+    points = {}
+    try:
+        with open(log_path) as handle:
+            lines = handle.readlines()
+    except OSError as err:
+        raise MeasureError(f"{log_path}: {err.strerror}") from None
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        if len(fields) != 5:
+            raise MeasureError(f"garbled {tag} line: {line.strip()!r}")
+        index = int(_number(fields[1], tag))
+        if index in points:
+            raise MeasureError(f"{tag} {index} given twice")
+        points[index] = (_number(fields[2], tag), _number(fields[3], tag), fields[4])
+    if sorted(points) != list(range(count)):
+        raise MeasureError(f"{tag} points {sorted(points)} in {log_path}, not 0..{count - 1}")
+    return [points[k] for k in range(count)]
+
+
+def clock_frequency(path, max_step, skip=2, min_periods=20):
+    """Frequency of a rail-to-rail clock written by wrdata, at mid-swing, whole periods."""
+    t, values = read_wrdata(path)
+    clk = values[0]
+    low, high = min(clk), max(clk)
+    if not high - low > 0.0:
+        raise MeasureError(f"{path}: the clock never moves")
+    return mean_frequency(t, clk, 0.5 * (low + high), "rise", skip, min_periods, max_step)
+
+
+def shift_pct(values, nominal_key):
+    """(largest - smallest) / value at the nominal key x 100, over a dict of values."""
+    if len(values) < 2:
+        raise MeasureError("a shift needs at least two values")
+    matches = [key for key in values if abs(key - nominal_key) < 1e-9]
+    if len(matches) != 1:
+        raise MeasureError(f"no single value at {nominal_key}")
+    nominal = values[matches[0]]
+    if not nominal > 0.0:
+        raise MeasureError("the nominal value is not positive")
+    return 100.0 * (max(values.values()) - min(values.values())) / nominal

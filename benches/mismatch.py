@@ -1,0 +1,90 @@
+"""Mismatch bench (command): one fixed-seed sample against its corner's nominal, at 200 nA.
+
+signoff runs this once for each corner and sample, from the project's root, with
+SIGNOFF_HEADER (the corner's models; in a sample, the kit's *_mismatch sections and the
+seed), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR. The nominal is the same header
+with '_mismatch' taken out of the section names, and the same netlist. Both decks are
+benches/mismatch_body.sp behind the models, the cells and the levels above them.
+
+Prints oscillates (1 when the sample's ring gives at least 5 whole periods), f_mhz (the
+sample's frequency), f_nominal_mhz and dev_pct = |f - f_nominal| / f_nominal x 100.
+Exits non-zero when ngspice fails or a file is missing.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import ifcmeas  # noqa: E402
+
+MIN_PERIODS = 5
+ROOT = os.getcwd()
+LEVELS = ["spice/ifc_core.spice", "spice/goolic.spice"]
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def nominal_of(header):
+    """The header with the kit's mismatch sections replaced by their nominal twins."""
+    return re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\b", r"\1", header, flags=re.M | re.I)
+
+
+def write_deck(folder, name, header, netlist):
+    pdk = os.environ["PDK_ROOT"]
+    body_path = os.path.join(ROOT, "benches", "mismatch_body.sp")
+    with open(body_path) as handle:
+        body = handle.read()
+    lines = [f"GOOLIC mismatch, {name}", header, f".include {netlist}"]
+    lines += [f".include {os.path.join(ROOT, level)}" for level in LEVELS]
+    lines += [f".include {STDCELLS.replace('$PDK_ROOT', pdk)}", body]
+    path = os.path.join(folder, name, "run.sp")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+    with open(os.path.join(folder, name, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+        for model in OSDI:
+            handle.write(f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{model}\n")
+    return path
+
+
+def run(folder, name, header, netlist):
+    deck = write_deck(folder, name, header, netlist)
+    work = os.path.dirname(deck)
+    with open(os.path.join(work, "run.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=log,
+                              stderr=subprocess.STDOUT, timeout=1800, check=False)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed on the {name} deck (exit {done.returncode}); see {work}/run.log")
+    ((_, max_step, data),) = ifcmeas.read_points(os.path.join(work, "run.log"), "mismatch_point", 1)
+    try:
+        return ifcmeas.clock_frequency(os.path.join(work, data), max_step, min_periods=MIN_PERIODS)
+    except ifcmeas.MeasureError as err:
+        print(f"{name}: no frequency: {err}", file=sys.stderr)
+        return None
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    f_sample = run(folder, "sample", header, netlist)
+    f_nominal = run(folder, "nominal", nominal_of(header), netlist)
+    if f_nominal is None:
+        raise RuntimeError("the corner's nominal ring gives no frequency")
+    print(f"f_nominal_mhz = {f_nominal / 1e6:.6g}")
+    print(f"oscillates = {0 if f_sample is None else 1}")
+    if f_sample is not None:
+        print(f"f_mhz = {f_sample / 1e6:.6g}")
+        print(f"dev_pct = {100.0 * abs(f_sample - f_nominal) / f_nominal:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, OSError, KeyError, ifcmeas.MeasureError, subprocess.TimeoutExpired) as err:
+        print(f"mismatch: {err}", file=sys.stderr)
+        sys.exit(1)

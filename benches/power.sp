@@ -1,0 +1,37 @@
+GOOLIC power: supply current at 2 uA input, less the input current, over whole periods
+* Whole converter as transistors at the corner's supply. The input settles parked, EN rises,
+* and the post script (benches/lib/post_power.py) averages the supply current over 20 whole
+* CLK periods after the first four edges and subtracts the current drawn by the sensing
+* path (measured through vmeas). The CLK load's kit buffer is on its own supply, so the
+* counter is excluded; the 50 fF of wiring is charged by the IP's buffer and counts.
+.include $ROOT/spice/ifc_core.spice
+.include $ROOT/spice/goolic.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param iin=2u
+.param ten=50n
+
+vdd vdd 0 {vdd}
+* Sensing path, measured where it leaves the IP.
+vmeas iin iin_s 0
+isense iin_s 0 {iin}
+rsense iin_s 0 500meg
+csense iin_s 0 2p
+ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+ren en_src en 1k
+xdut vdd 0 iin en clk goolic
+vddl vddl 0 {vdd}
+xload clk_pin clk vddl 0 sg13g2_buf_2
+cwire clk 0 50f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) i(vdd) i(vmeas)
+let tmax = 140f * 2m / 2u
+let tstop = 50n + 27 * 2.6e-13 / 2u
+tran $&tmax $&tstop 0 $&tmax
+wrdata power.dat v(clk) i(vdd) i(vmeas)
+echo "power_point 0 2e-6 $&tmax power.dat"
+.endc
+.end

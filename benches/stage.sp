@@ -1,0 +1,77 @@
+GOOLIC stage: loop delay, trip overshoot, ramp start level and cap residual at 2 uA
+* Whole converter as transistors (spice/goolic.spice: ifc_core, ifc_bias, ifc_outbuf).
+* A replica stage on its own ifc_bias gives the static threshold V_T by a DC sweep of its
+* IN (X crossing VDD/2, falling). Then the ring runs at 2 uA and one settled cycle of
+* stage 2 (IN = RAMP1) and stage 3 is measured:
+*   vt_mv          static V_T (replica, DC)
+*   t_trip_ns      RAMP1 rising through V_T -> Y2 rising through VDD/2
+*   t_d_ns         RAMP1 rising through V_T -> Y3 falling through VDD/2, which releases
+*                  RAMP3: the loop delay of one stage (trip, discharge of RAMP2, release of X3)
+*   overshoot_mv   RAMP1 when X2 falls through VDD/2, less V_T
+*   ramp_start_mv  RAMP3 at its release, extrapolated back from its slope 2-12 ns later
+*                  (about I R_comp plus what the cap still holds)
+*   cap_residual_mv  voltage across C3 (RAMP3 - bottom plate) at the release
+*   f_mhz          CLK frequency over 5 whole periods
+* Time step: max 20 ps around the measured cycle (C x 2 mV / I = 140 ps elsewhere).
+.include $ROOT/spice/ifc_core.spice
+.include $ROOT/spice/goolic.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param iin=2u
+.param ten=50n
+
+vdd vdd 0 {vdd}
+* Sensing path: the sensed current, with the source's 500 Mohm and 2 pF.
+isense iin 0 {iin}
+rsense iin 0 500meg
+csense iin 0 2p
+ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+ren en_src en 1k
+xdut vdd 0 iin en clk goolic
+vddl vddl 0 {vdd}
+xload clk_pin clk vddl 0 sg13g2_buf_2
+cwire clk 0 50f
+* Replica stage for the static V_T, on its own reference; IN from a DC source.
+xbr vdd 0 plr ifc_bias
+vinr inr 0 0
+irr vdd rampr 2u
+xrep vdd 0 inr rampr xr yr plr 0 vdd ifc_stage
+
+.control
+set num_threads=1
+dc vinr 0.1 0.8 0.0005
+let vh = 0.5 * v(vdd)[0]
+meas dc vt find v(inr) when v(xr)=$&vh fall=1
+let vt_mv = vt * 1000
+print vt_mv
+* vectors stay in the dc plot: carry V_T over as a variable
+set vts = $&vt
+save v(clk) v(vdd) v(xdut.xcore.ramp1) v(xdut.xcore.x2) v(xdut.y2) v(xdut.xcore.ramp2) v(xdut.xcore.y3) v(xdut.xcore.ramp3) v(xdut.xcore.xs3.bp)
+tran 20p 1.0u 0 20p
+let vh = 0.5 * v(vdd)[0]
+let vt = $vts
+meas tran e2 when v(clk)=$&vh rise=2
+meas tran e7 when v(clk)=$&vh rise=7
+let f_mhz = 5 / (e7 - e2) / 1e6
+print f_mhz
+* the cycle after the 5th CLK edge
+meas tran t0 when v(xdut.xcore.ramp1)=$&vt rise=6
+meas tran ty2 when v(xdut.y2)=$&vh rise=1 from=$&t0
+meas tran tx2 when v(xdut.xcore.x2)=$&vh fall=1 from=$&t0
+meas tran ty3 when v(xdut.xcore.y3)=$&vh fall=1 from=$&t0
+meas tran r1x find v(xdut.xcore.ramp1) at=$&tx2
+let t_trip_ns = (ty2 - t0) * 1e9
+let t_d_ns = (ty3 - t0) * 1e9
+let overshoot_mv = (r1x - vt) * 1000
+print t_trip_ns t_d_ns overshoot_mv
+let ta = ty3 + 2n
+let tb = ty3 + 12n
+meas tran ra find v(xdut.xcore.ramp3) at=$&ta
+meas tran rb find v(xdut.xcore.ramp3) at=$&tb
+let ramp_start_mv = (ra - (rb - ra) / 5) * 1000
+meas tran r3r find v(xdut.xcore.ramp3) at=$&ty3
+meas tran b3r find v(xdut.xcore.xs3.bp) at=$&ty3
+let cap_residual_mv = (r3r - b3r) * 1000
+print ramp_start_mv cap_residual_mv
+.endc
+.end

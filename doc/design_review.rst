@@ -1,0 +1,141 @@
+Design review
+=============
+
+Faults found in the plan before design work, each with the failing case, its severity,
+the fix taken into the plan or the circuit, and the test or run that covers it. The
+first round is the plan's review ("Design review of the architecture (first round)");
+the second round (SR) came from a later reading of the plan and the specification.
+Neither round simulated anything; the figures in the cases are hand estimates, and the
+covering runs below give the measured ones. A part not built yet is named as such, and
+its case is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - DR-1
+     - tt and fast, 2 uA: the sense NMOS must pull the charge of X down with a current
+       that starts at zero, so the ramp overshoots V_T by 20-28 mV, growing like
+       sqrt(I); INL near 2% before extraction, and the plan budgeted INL at 10 MHz
+       while allowing 17 MHz at fast.
+     - serious (R1)
+     - I_L 5-10 uA from the reference, small C_X, regeneration on X (a switched load
+       unit), small sense NMOS; INL budgeted at the fast corner's full scale.
+     - inl bench at every corner; stage bench prints t_d and overshoot at 2 uA.
+       Extracted core: not built yet (pending).
+   * - DR-2
+     - tt, 2 uA: a compensation resistor in series with the discharge NMOS slows the
+       reset too, so it buys only ~0.3 R C of the delay.
+     - serious (R1)
+     - R_comp (rppd) between the cmim's bottom plate and VSS, discharge NMOS directly
+       on RAMP; C discharges through R_comp within the hold at fast full scale.
+     - inl at every corner; stage bench prints the ramp's start level and the cap's
+       residual voltage at release.
+   * - DR-3
+     - tt, 200 nA, EN high while VDD ramps (or the input returns from 0 A): all three
+       ramps are released together and run in phase at three times the frequency.
+     - serious (R4, main function)
+     - PARK latch in ifc_core: set when X1, X2 and X3 are low together, cleared only in
+       the parked state (see SR-1).
+     - bias_start bench: VDD ramps of 10 us and 1 ms with EN high, 0 A to 200 nA with
+       EN high, and 2 uA started in phase; period within 5% of the EN-started one.
+   * - DR-4
+     - tt, 20 nA, EN low for 1 us while RAMP1 is above V_T: the ring does not park
+       within T/3 and the first period ends at 1.57 T after enable.
+     - serious (R4)
+     - PARK also presets RAMP2 high through a PMOS, so the ring parks in nanoseconds;
+       the three stages stay identical (RST and PRE on each, unused ones tied off).
+     - startup bench: a long PARK and EN-low pulses of 0.1, 1 and 5 us at three ring
+       phases, first_period_ratio printed for each.
+   * - DR-5
+     - EN high, 2 uA; the input reverses or EN falls mid-window: the converter clock
+       stops with the synchronised window high, and a hand-back of the count goes
+       stale or never comes.
+     - serious (R7, main function)
+     - Gray-coded gated counter read by the bench-clock domain at a fixed time after
+       the window closes, then cleared asynchronously before the next window; nothing
+       is handed back.
+     - counter smoke test in Icarus (dead clock, clock stopping mid-window, EN low
+       mid-window, over-range clock); the self-checking counter bench and reset test
+       are not built yet (pending).
+   * - DR-6
+     - tt, 2 uA: each falling X kicks the shared PL; PL recovers slower than a trip, so
+       V_T depends on the current (+0.3-0.7% FS of INL). A bench that feeds PL from an
+       ideal source hides it.
+     - serious (R1)
+     - PL decoupled to VDD by a cap_cmim of at least 2 pF inside ifc_bias; every bench
+       runs ifc_bias as transistors.
+     - inl bench (ifc_bias as transistors at every corner); the core-alone row of the
+       drawn core is not built yet (pending).
+   * - DR-7
+     - every corner: a full-scale code read from a 3 MHz bench window passes any limit
+       whatever the real full scale.
+     - minor (main function)
+     - fs_counts = f_CLK(2 uA) x 96 / 32768 Hz, the window constant read from the RTL,
+       as product code with a known-answer test.
+     - full_scale_counts row; tests of fs_counts and of the RTL's window line.
+   * - DR-8
+     - 2 uA: a counter that counts one edge too many passes one window whenever the
+       true count rounds down.
+     - minor (main function)
+     - the convert bench runs at least three windows, whose phases drift against the
+       ring, and prints code_err for each.
+     - conversion row at every corner; the planted logic fault is not built yet
+       (pending).
+   * - DR-9
+     - tt: a beta multiplier carries its current in two branches plus start-up,
+       about 2.2 uA, not the 1.5 uA budgeted.
+     - minor (R5)
+     - reference budget 2.5 uA.
+     - supply_current row (power bench).
+   * - DR-10
+     - slow, 200 nA, 40 samples, each with its nominal: 80 transients could take a
+       large part of the CI time.
+     - minor (CI)
+     - the mismatch bench averages 5 whole periods; the convert bench clock is at least
+       3 MHz; CI prints the wall time of each configuration.
+     - .ci/run prints the wall time of each configuration.
+   * - DR-11
+     - tt: C sized as I / (3 f V_T) ignores t_d and gives a full scale near 8.9 MHz.
+     - minor (main function)
+     - C = (1/(3 f_FS) - t_d) I_FS / V_T, with the parasitics on RAMP counted.
+     - full_scale row (convert bench at tt).
+   * - SR-1
+     - VDD rises with EN high and 2 uA in: the ramps start in phase and set the latch,
+       but a clear on Y3 high (the inverse of X3) becomes true one inverter delay
+       later, so the latch can drop PARK before RAMP2 is preset and the ring stays in
+       phase.
+     - serious (main function)
+     - the latch is cleared only in the parked state, X1 high, X2 high and X3 low,
+       which can never hold together with its set (X1, X2, X3 all low).
+     - bias_start bench, case at 2 uA with the three ramps started in phase.
+   * - SR-2
+     - 20 nA: RAMP passes V_T at 0.14 mV/ns; thermal noise on X (~7 mV rms) can
+       reverse X while the inverter sits at its threshold and add clock edges, which
+       no transient shows since ngspice's devices are silent in transient.
+     - serious (main function)
+     - regeneration in every stage: Y high switches off part of I_L, for at least
+       5 mV of hysteresis at the sense gate, checked against a .noise estimate.
+     - stage bench prints the hysteresis; the noise figure is an estimate from .noise
+       (see the datasheet); a noise-driven transient is not run.
+   * - SR-3
+     - R1 asks for the extracted core, but the rows are judged on schematics; a drawn
+       core with more capacitance on X could miss 2% while every row passes.
+     - serious (R1)
+     - the drawn core's configuration will carry the inl bench on the extracted core
+       at all three corners against the 2% limit; R1 stays pending until it passes.
+     - not built yet: the drawn core and its configuration (pending).
+   * - SR-4
+     - EN rises halfway through a window: the count is half the right one and is
+       marked valid; an EN-low pulse inside a window also loses counts.
+     - serious (main function)
+     - EN goes to the counter; EN low at any time sets a flag asynchronously, cleared
+       only at a window's start with EN high, and that flag keeps VALID low for the
+       window's result.
+     - counter smoke test in Icarus: EN low for 50 ns mid-window and over a window's
+       start (valid low), EN low in the gap only (valid high).
