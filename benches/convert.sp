@@ -6,18 +6,25 @@ GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three win
 * dac_bridge models with explicit 1 ps delays. Bench clock: 5 MHz from a voltage source
 * with 1 ns edges through 1 kohm, so a window is 96 cycles = 19.2 us and a window period
 * (window and gap) 104 cycles; its phase drifts against the ring's clock from window to
-* window. 5 MHz keeps the transient short while the converter's clock (7-17 MHz over the
-* corners) still runs well above the bench clock, as the counter needs (its clk_cco
-* domain stops within two bench cycles of the window's close).
+* window. 5 MHz keeps the transient short while the converter's clock (8.3-12.2 MHz over
+* the corners at 2 uA) still runs above the bench clock, as the counter needs (its
+* clk_cco domain stops within two bench cycles of the window's close).
 * Sequence: EN low (PARK) from the operating point with the input current flowing; EN
 * rises at 0.3 us; the counter's reset is released at 0.45 us; its first window opens at
 * 1.3 us and its reads come at 21.3, 42.1 and 62.9 us. The post script
 * (benches/lib/post_convert.py) reads convert.dat and prints code_err for each window,
 * fs_mhz (CLK averaged over its whole periods after the first ten) and fs_counts.
-* .param iin sets the input current, so the deck runs at another current as it is.
-* Time step: at most 0.1 ns. xtrtol=7 keeps ngspice's usual truncation-error control for
-* the analog circuit (with any XSPICE device ngspice would otherwise lower trtol to 1,
-* which only adds time points; the XSPICE devices here are digital).
+* .param iin sets the input current and fref the bench clock, so the deck runs at another
+* current as it is; the counter needs its clock faster than the bench clock, so a low
+* current needs a lower fref.
+* Time step: at most C x 2 mV / I (0.14 ns at 2 uA; at 0 A as at 20 nA). Without the
+* benches' tighter charge tolerance (chgtol) the whole circuit's transient stopped now
+* and then with "timestep too small" during a stage's trip (doc/notes/
+* convert_timestep_too_small.md, doc/notes/tran_timestep_iin.md). xtrtol=7 keeps
+* ngspice's usual truncation-error control for the analog part (with any XSPICE device
+* ngspice would otherwise lower trtol to 1, which only adds time points; the XSPICE
+* devices here are digital).
+* Cost: 63 us of transient, about 15 CPU minutes at tt, 16 at fast, 21 at slow.
 .include $ROOT/spice/ifc_core.spice
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -71,13 +78,17 @@ bcode code 0 v = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*
 + + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10) + 2048*v(c11) + 4096*v(c12)
 + + 8192*v(c13) + 16384*v(c14) + 32768*v(c15)
 
+.csparam tmaxc={140f*2m/max(iin,20n)}
+* Three windows of 96 + 8 bench-clock cycles after the counter's reset, and two cycles of
+* its reset synchroniser: 63.2 us at 5 MHz.
+.csparam tstopc={trst + (3*(96+8) + 2)/fref}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(clkref) v(code) v(valid)
 set xtrtol=7
-tran 0.1n 63.2u 0 0.1n
+tran $&tmaxc $&tstopc 0 $&tmaxc
 wrdata convert.dat v(clk) v(clkref) v(code) v(valid)
 .endc
 .end

@@ -4,10 +4,12 @@
 
 Checks that the current is a plain SPICE number (20n, 2u, 1.5e-6, 0; an 'A' may follow)
 within 0 to 4 uA, then runs the convert bench (benches/convert.sp: transistors, the
-counter RTL in d_cosim, three windows of a fast bench clock) at the typical corner
-through `signoff sim`, and prints what it measured: the clock frequency, each window's
-code and the code that the product's 32.768 kHz window would give. Exits 2 on a
-malformed current, 1 when the simulation or its measurement fails.
+counter RTL in d_cosim, three windows) at the typical corner through `signoff sim`,
+which prints what it measured: the clock frequency (fs_mhz), each window's code error
+and the code that the product's 32.768 kHz window gives (fs_counts). The bench clock is
+5 MHz, or half the expected converter clock below 2 uA (the counter needs its clock
+faster than the bench clock; half leaves room for the corners), so every current costs
+about the same simulated steps. Exits 2 on a malformed current, 1 when the simulation or its measurement fails.
 """
 
 import re
@@ -16,7 +18,9 @@ import sys
 
 SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)([fpnum]?)[aA]?$")
-I_MAX = 4e-6   # twice full scale: over-range is shown, the transient stays short
+I_MAX = 4e-6            # twice full scale: over-range is shown, the transient stays short
+F_REF_MAX = 5e6         # the bench's own bench clock
+HZ_PER_AMP = 5e12       # about 10 MHz at 2 uA (the full_scale row)
 
 
 def parse_current(text):
@@ -30,6 +34,13 @@ def parse_current(text):
     return amps
 
 
+def bench_clock(amps):
+    """A bench clock half the expected converter clock, at most 5 MHz; 0 A keeps 5 MHz."""
+    if amps == 0.0:
+        return F_REF_MAX
+    return min(F_REF_MAX, HZ_PER_AMP * amps / 2.0)
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: convert_at.py CURRENT (for example 200n)", file=sys.stderr)
@@ -40,8 +51,8 @@ def main(argv):
         print(f"convert: {err}", file=sys.stderr)
         return 2
     command = ["signoff", "sim", "signoff/goolic.toml", "convert", "--corner", "tt",
-               "--at", f"iin={amps:.6g}"]
-    print(f"convert: {amps * 1e9:.4g} nA at the typical corner: {' '.join(command)}")
+               "--at", f"iin={amps:.6g}", "--at", f"fref={bench_clock(amps):.6g}"]
+    print(f"convert: {amps * 1e9:.4g} nA at the typical corner: {' '.join(command)}", flush=True)
     done = subprocess.run(command, check=False)
     return 0 if done.returncode == 0 else 1
 

@@ -44,7 +44,7 @@ def write_deck(folder, name, header, netlist):
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
     with open(os.path.join(folder, name, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
+        handle.write("set num_threads=1\nset numdgt=10\n")
         for model in OSDI:
             handle.write(f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{model}\n")
     return path

@@ -25,9 +25,9 @@
 // valid: high from the read of a window whose whole span, from its first cycle to the
 // sample that is read, had EN high, until the next read; low otherwise, and low after
 // reset until the first such read. EN low at any time (a pulse of any length) sets a
-// flag asynchronously; only the first cycle of a window with EN high clears it. The
-// flag passes through the same two-flop delay as the count, so the flag that is read
-// covers the same span as the count that is read.
+// flag asynchronously; only the clk_ref edge that opens a window, with EN high then,
+// clears it. The flag passes through the same two-flop delay as the count, so the
+// flag that is read covers the same span as the count that is read.
 //
 // rst_n: asynchronous active-low reset of both domains; each domain's release is
 // synchronised to its own clock. After reset every output is 0 (never X or Z), also

@@ -9,8 +9,9 @@
 //   and in the window's first cycle (valid low), EN low over the window start (valid
 //   low), EN low in the gap only
 //   (valid high), an over-range 25 MHz clock (saturates at 65535, never wraps), then
-//   10 MHz again, a bench clock of 3 MHz with 10 MHz (320 expected), and a reset in
-//   the middle of a window with the clock then dead.
+//   10 MHz again, a bench clock of 3 MHz with 10 MHz (320 expected) and of 5 MHz with
+//   8.3 MHz (the convert bench at its slow corner), and a reset in the middle of a window
+//   with the clock then dead.
 module goolic_counter_smoke_tb;
 
   localparam int unsigned W = 96;   // WINDOW_CYCLES of the counter
@@ -138,6 +139,12 @@ module goolic_counter_smoke_tb;
     check_code("3 MHz bench clock, 10 MHz", W * tref / tcco, 1'b1);
     tcco = 97.0;
     check_code("3 MHz bench clock, 10.31 MHz", W * tref / tcco, 1'b1);
+
+    // The convert bench's bench clock, 5 MHz, with the slow corner's 8.3 MHz.
+    @(negedge clk_ref) tref = 200.0;
+    tcco = 120.5;
+    wait_read();
+    check_code("5 MHz bench clock, 8.3 MHz", W * tref / tcco, 1'b1);
 
     // Reset in the middle of a window, then a dead clock.
     @(posedge dut.win_q);

@@ -59,7 +59,7 @@ def sample(points, times):
 
 
 def write_case(folder, codes, f_clk=10.1e6, f_ref=4e6, valid_first=True, off_read=None,
-               half_bit=False):
+               half_bit=False, dead_clk=False):
     t_ref = 1.0 / f_ref
     window = ifcmeas.window_cycles_from_rtl(post_convert.RTL)
     period = window + post_convert.gap_cycles_from_rtl(post_convert.RTL)
@@ -73,7 +73,8 @@ def write_case(folder, codes, f_clk=10.1e6, f_ref=4e6, valid_first=True, off_rea
     if half_bit:
         code_changes[1] = (code_changes[1][0], codes[1] + 0.5)
     valid_changes = [(reads[0], 1.0)] if valid_first else []
-    signals = [square(1.0 / f_clk, t_stop, 0.3e-6), square(t_ref, t_stop),
+    clk = steps([], t_stop) if dead_clk else square(1.0 / f_clk, t_stop, 0.3e-6)
+    signals = [clk, square(t_ref, t_stop),
                steps(code_changes, t_stop), steps(valid_changes, t_stop)]
     times = sorted({p[0] for s in signals for p in s})
     columns = [sample(s, times) for s in signals]
@@ -115,6 +116,35 @@ def test_codes_come_back_in_window_order(tmp_path):
     reads, f_ref = post_convert.window_codes(t, clkref, code, valid, period)
     assert [c for _, c in reads] == codes
     assert f_ref == pytest.approx(4e6, rel=1e-6)
+
+
+def test_dead_clock_reads_zero(tmp_path):
+    write_case(tmp_path, [0, 0, 0], dead_clk=True)     # no input current: no CLK edge
+    status, figures, err = run(tmp_path)
+    assert status == 0, err
+    assert figures["code_err"] == [0.0, 0.0, 0.0]
+    assert figures["fs_mhz"] == [0.0]
+
+
+def test_one_edge_is_no_period_and_reads_zero(tmp_path):
+    write_case(tmp_path, [0, 0, 0], f_clk=1.0 / 400e-6)  # leakage: one edge in the run
+    status, figures, err = run(tmp_path)
+    assert status == 0, err
+    assert figures["fs_mhz"] == [0.0]
+
+
+def test_few_edges_but_not_enough_periods_fail(tmp_path):
+    write_case(tmp_path, [1, 1, 1], f_clk=1.0 / 8e-6)    # about ten edges: too few periods
+    status, figures, _ = run(tmp_path)
+    assert status != 0
+    assert "fs_mhz" not in figures
+
+
+def test_dead_clock_with_a_count_fails(tmp_path):
+    write_case(tmp_path, [0, 3, 0], dead_clk=True)
+    status, figures, _ = run(tmp_path)
+    assert status != 0
+    assert "code_err" not in figures
 
 
 def test_code_change_off_the_reads_fails(tmp_path):

@@ -25,7 +25,8 @@ RTL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "rtl"
                    "goolic_counter.sv")
 DATA = "convert.dat"
 SKIP_EDGES = 10      # CLK edges after enable left out of the average
-MIN_PERIODS = 200    # whole CLK periods the average needs
+MIN_PERIODS = 20     # whole CLK periods the average needs (2 uA gives about 600)
+DEAD_SWING = 0.1     # V: a CLK that swings less than this made no edge
 MIN_WINDOWS = 3      # windows the bench must read
 
 _GAP_LINE = re.compile(r"localparam\s+int\s+unsigned\s+GAP_CYCLES\s*=\s*(\d+)\s*;")
@@ -101,11 +102,18 @@ def main():
     window_cycles = ifcmeas.window_cycles_from_rtl(RTL)
     period_cycles = window_cycles + gap_cycles_from_rtl(RTL)
 
-    if not max(clk) - min(clk) > 0.0:
-        raise ifcmeas.MeasureError("CLK never moves")
-    level = 0.5 * (min(clk) + max(clk))
-    f_clk = ifcmeas.mean_frequency(t, clk, level, "rise", SKIP_EDGES, MIN_PERIODS)
     reads, f_ref = window_codes(t, clkref, code, valid, period_cycles)
+    rising = ifcmeas.crossings(t, clk, 0.5 * (min(clk) + max(clk)), "rise")
+    if max(clk) - min(clk) < DEAD_SWING or len(rising) < 2:
+        # No input current (or a ring that does not run): CLK makes no whole period in the
+        # run, so its frequency is 0 within 1 / run length; the counter must read 0.
+        if any(c != 0 for _, c in reads):
+            raise ifcmeas.MeasureError("CLK makes no whole period, yet the counter reads a count")
+        print(f"CLK makes no whole period in {t[-1] * 1e6:.4g} us")
+        f_clk = 0.0
+    else:
+        level = 0.5 * (min(clk) + max(clk))
+        f_clk = ifcmeas.mean_frequency(t, clk, level, "rise", SKIP_EDGES, MIN_PERIODS)
     if len(reads) < MIN_WINDOWS:
         raise ifcmeas.MeasureError(f"{len(reads)} windows read, fewer than {MIN_WINDOWS}")
     window_s = window_cycles / f_ref

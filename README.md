@@ -1,0 +1,77 @@
+# GOOLIC
+
+GOOLIC is a current-to-frequency converter IP on IHP SG13G2 for the load-current and
+fuel-gauge monitor of a battery power-management chip. It turns a sensed current of
+20 nA to 2 uA into a rail-to-rail clock of about 10 MHz at full scale, and a 16-bit
+windowed counter turns the clock into a code. Supply 1.08 to 1.32 V, 0 to 70 C, all
+devices sg13_lv. The requirements are the specification's; the rows that judge them are
+in `signoff/goolic.limits.toml`.
+
+The converter is a ring of three inverter-assisted integrating stages, after "A CMOS
+Current Controlled Ring Oscillator with Wide and Linear Tuning Range" (section "Linearity
+improvement using the modified CCO"): each stage integrates its mirrored share of the
+input current on a MIM capacitor; when the previous stage's ramp passes the threshold
+V_T of a small sense NMOS, which works against a fixed load current I_L, an inverter
+turns on the discharge NMOS that resets the ramp. Each ramp times a third of the period,
+f = 1 / (3 (C V_T / I + t_d - R_comp C)), with t_d the loop delay of one stage and
+R_comp under the capacitor buying back part of it, so f tracks I / (3 C V_T) by
+integration, not by RC delay.
+
+```
+ sensing path (bench)          GOOLIC analog (VDD, VSS)                         logic (VDD)
+ I_in || 500M || 2p           +------------------------------------------+
+   IIN <----------------------| ifc_mirror: PMOS diode + 3 copies        |
+                              | ifc_stage x3 (ring): RAMPk on cap_cmim,  |
+ EN --[1 ns edge, 1k]--+----->|   bottom plate to VSS through R_comp,    |
+                       |      |   sense NMOS -> X -> inverter -> Y ->    |
+                       |      |   discharge NMOS; regeneration on X      |
+                       |      | PARK: EN low, or the in-phase latch      |
+                       |      | ifc_bias: self-biased I_L reference, PL  |
+                       |      +----------------- Y2 ---------------------+
+                       +----> ifc_outbuf (gated by EN) --> CLK --+--> counter clock pin + 50 fF
+ CLK_REF (32.768 kHz) ----------------------------------------> goolic_counter --> COUNT[15:0], VALID
+```
+
+| file | block |
+|---|---|
+| `spice/ifc_mirror.spice` | input mirror: PMOS diode on IIN and three equal copies (6u/12u units) |
+| `spice/ifc_stage.spice` | one integrating stage: sense NMOS, switched load (hysteresis), inverter, discharge, C and R_comp, RST and PRE |
+| `spice/ifc_bias.spice` | self-biased reference (beta multiplier on rppd) with start-up, PL decoupled by 2.2 pF |
+| `spice/ifc_core.spice` | mirror, three stages and PARK (EN, in-phase latch) |
+| `spice/ifc_outbuf.spice` | EN-gated output buffer for 50 fF and the counter's clock pin |
+| `spice/goolic.spice` | analog top: core, reference and buffer |
+| `rtl/goolic_counter.sv` | 96-cycle window, two-flop synchronisers, 16-bit Gray-coded saturating counter, EN-qualified VALID |
+| `benches/` | ngspice decks, one for each row; `benches/lib/` the measurement code (frequency, INL, code error, full-scale code) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review (`design_review.rst`) and design notes (`notes/`) |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus Verilog and Python 3:
+
+    make convert IIN=200n     # the main job: the whole converter at the typical corner
+    make check                # own tests, then `signoff run` whole on each configuration
+
+`make convert` runs the convert bench (transistors, the counter RTL in ngspice's
+d_cosim, three windows of a 5 MHz bench clock) at the typical corner at the current
+given, and prints the clock frequency, each window's code and the code that the
+product's 32.768 kHz window gives (`fs_counts`). A malformed IIN stops with an error
+before anything runs; 0 A gives code 0; an input above full scale (up to 4 uA) gives a
+larger code, and the counter saturates at 65535 rather than wrap.
+
+`make check` runs the project's own tests (`tests/`: the measurement code against
+signals with known answers, the post scripts, the counter's Icarus smoke test), then
+`signoff run` on `signoff/goolic.toml`, whole, and prints each configuration's wall
+time. `make sim BENCH=inl CORNER=tt` runs one bench at one corner while designing.
+
+The project needs `signoff`, the sign-off tool installed on this machine (read `signoff
+help`). Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed stands in `signoff/pending`, the list of rows not met
+and of parts not built yet, each with its reason; CI prints that list.
+
+CI (`.ci/run`) installs what the checks use, runs `make check` with an empty HOME, and
+prints `signoff/pending` and the wall times.
