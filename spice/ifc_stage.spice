@@ -44,7 +44,7 @@ XLB2 XS PF VDD VDD sg13_lv_pmos w=1u l=0.5u    ; switched load, 2 uA
 XLB3 XS PF VDD VDD sg13_lv_pmos w=1u l=0.5u    ; switched load, 2 uA
 XSW  X Y XS VDD sg13_lv_pmos w=1u l=0.13u      ; regeneration switch: opens when Y rises (I_L 10 -> 4 uA)
 * --- inverter X -> Y, discharge, reset, preset ---
-XIP  Y X VDD VDD sg13_lv_pmos w=0.3u l=0.13u   ; inverter: weak PMOS, strong NMOS: V_M ~0.7 V, so Y rises early in X's fall
+XIP  Y X VDD VDD sg13_lv_pmos w=0.3u l=0.13u   ; inverter: weak PMOS, strong NMOS: V_M ~0.52 V at tt, below the fold of X (~0.56 V, benches/noise.sp), so Y moves only once the regeneration has taken X down
 XIN  Y X VSS VSS sg13_lv_nmos w=1u l=0.13u     ; inverter: drives ~8 fF on Y in ~0.1 ns
 XMD  RAMP Y VSS VSS sg13_lv_nmos w=1u l=0.13u  ; discharge: ~0.3 mA, resets C in ~0.3 ns; L=0.13u leaks less than 0.3u (halo)
 XMR  RAMP RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; reset by PARK (stage 1 only)

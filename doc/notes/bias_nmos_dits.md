@@ -16,4 +16,4 @@ stacked diode XMND above XMN1 in the other branch, so no current is added; K rai
 from 8 to 16 so that I R is larger against the residual shifts. I_UNIT now moves
 1.6 % over 1.08-1.32 V at tt (0.986 / 0.995 / 1.002 uA), of which ~0.8 % is the
 probe unit's own channel-length modulation (its drain held at 0.4 V).
-Scratch runs: /work/scratch/bias/ref (rvdd*.sp, rb.sp).
+Scratch decks outside the project (supply sweeps of ifc_bias alone).

@@ -12,4 +12,4 @@ solver's path through an event that is sensitive to tiny asymmetries.
 averages VDD - V(PL) over each half of the measured window (a saved vector, no element
 on the net), sets the probe's V_SG to it and reads the unit's current from an operating
 point. The transient no longer sees the probe.
-Scratch runs: /work/scratch/bias/bench/so (r3*.sp).
+Scratch decks outside the project (bias_start variants).

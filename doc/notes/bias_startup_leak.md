@@ -13,4 +13,4 @@ the core is off (the pull-up is fully on and starts it), and ~0.6 V once started
 Start-up from VDD ramps of 10 us and 1 ms still works at tt, slow and fast, and in 20
 mismatch samples each at tt and slow (10 us ramp). Without the kick device XMS3 the core
 stays off after a 10 us ramp (tt and slow) and after a 1 ms ramp at slow.
-Scratch runs: /work/scratch/bias/ref (su.sp, sumc.sp, rb2.sp).
+Scratch decks outside the project (start-up, mismatch start-up and supply sweeps of ifc_bias alone).
