@@ -26,8 +26,9 @@ its case is on the pending list (signoff/pending).
      - serious (R1)
      - I_L 5-10 uA from the reference, small C_X, regeneration on X (a switched load
        unit), small sense NMOS; INL budgeted at the fast corner's full scale.
-     - inl bench at every corner; stage bench prints t_d and overshoot at 2 uA.
-       Extracted core: not built yet (pending).
+     - inl bench at every corner (schematic: 0.80 % tt, 0.60 % slow, 1.05 % fast);
+       stage bench prints t_d and overshoot at 2 uA (tt: 5.4 ns, 31 mV, over the 15 mV
+       budget). Extracted core: not built yet (pending).
    * - DR-2
      - tt, 2 uA: a compensation resistor in series with the discharge NMOS slows the
        reset too, so it buys only ~0.3 R C of the delay.
@@ -35,15 +36,18 @@ its case is on the pending list (signoff/pending).
      - R_comp (rppd) between the cmim's bottom plate and VSS, discharge NMOS directly
        on RAMP; C discharges through R_comp within the hold at fast full scale.
      - inl at every corner; stage bench prints the ramp's start level and the cap's
-       residual voltage at release.
+       residual voltage at release (tt: 40 mV and 1.4 mV; R_comp C = 2.8 ns, capped by
+       the hold at fast full scale).
    * - DR-3
      - tt, 200 nA, EN high while VDD ramps (or the input returns from 0 A): all three
        ramps are released together and run in phase at three times the frequency.
      - serious (R4, main function)
      - PARK latch in ifc_core: set when X1, X2 and X3 are low together, cleared only in
        the parked state (see SR-1).
-     - bias_start bench: VDD ramps of 10 us and 1 ms with EN high, 0 A to 200 nA with
-       EN high, and 2 uA started in phase; period within 5% of the EN-started one.
+     - bias_start bench: a VDD ramp of 10 us with EN high, 0 A to 200 nA with EN high,
+       and 2 uA started in phase; period within 5% of the EN-started one (tt: all three
+       within 0.01 %). The 1 ms ramp is left out of the run (the transient stalls) and
+       stands in the pending list.
    * - DR-4
      - tt, 20 nA, EN low for 1 us while RAMP1 is above V_T: the ring does not park
        within T/3 and the first period ends at 1.57 T after enable.
@@ -51,7 +55,7 @@ its case is on the pending list (signoff/pending).
      - PARK also presets RAMP2 high through a PMOS, so the ring parks in nanoseconds;
        the three stages stay identical (RST and PRE on each, unused ones tied off).
      - startup bench: a long PARK and EN-low pulses of 0.1, 1 and 5 us at three ring
-       phases, first_period_ratio printed for each.
+       phases, first_period_ratio printed for each (tt: 1.334-1.340).
    * - DR-5
      - EN high, 2 uA; the input reverses or EN falls mid-window: the converter clock
        stops with the synchronised window high, and a hand-back of the count goes
@@ -92,14 +96,15 @@ its case is on the pending list (signoff/pending).
        about 2.2 uA, not the 1.5 uA budgeted.
      - minor (R5)
      - reference budget 2.5 uA.
-     - supply_current row (power bench).
+     - supply_current row (power bench: 24.0 uA at tt; the reference draws 2.0 uA).
    * - DR-10
      - slow, 200 nA, 40 samples, each with its nominal: 80 transients could take a
        large part of the CI time.
      - minor (CI)
      - the mismatch bench averages 5 whole periods; the convert bench clock is at least
        3 MHz; CI prints the wall time of each configuration.
-     - .ci/run prints the wall time of each configuration.
+     - .ci/run prints the wall time of each configuration (2,196 s for the whole
+       signoff run on 8 cores, of which the three convert corners take about 24 min).
    * - DR-11
      - tt: C sized as I / (3 f V_T) ignores t_d and gives a full scale near 8.9 MHz.
      - minor (main function)
@@ -113,7 +118,8 @@ its case is on the pending list (signoff/pending).
      - serious (main function)
      - the latch is cleared only in the parked state, X1 high, X2 high and X3 low,
        which can never hold together with its set (X1, X2, X3 all low).
-     - bias_start bench, case at 2 uA with the three ramps started in phase.
+     - bias_start bench, case at 2 uA with the three ramps started in phase from a
+       1 us supply ramp (tt: started, period within 0.01 % of the EN-started one).
    * - SR-2
      - 20 nA: RAMP passes V_T at 0.14 mV/ns; thermal noise on X (~7 mV rms) can
        reverse X while the inverter sits at its threshold and add clock edges, which
@@ -121,8 +127,10 @@ its case is on the pending list (signoff/pending).
      - serious (main function)
      - regeneration in every stage: Y high switches off part of I_L, for at least
        5 mV of hysteresis at the sense gate, checked against a .noise estimate.
-     - stage bench prints the hysteresis; the noise figure is an estimate from .noise
-       (see the datasheet); a noise-driven transient is not run.
+     - noise bench (no row): hysteresis 57 mV at the sense gate against 0.50 mV rms of
+       noise referred to it at the trip point (tt; 50-66 mV against 0.50-0.54 mV at the
+       three corners, scratch runs of the same deck). An estimate from .noise at one bias
+       point; no noise-driven transient is run.
    * - SR-3
      - R1 asks for the extracted core, but the rows are judged on schematics; a drawn
        core with more capacitance on X could miss 2% while every row passes.

@@ -164,20 +164,23 @@ def fs_counts(f_hz, window_cycles, f_ref=F_REF_PRODUCT):
     return f_hz * window_cycles / f_ref
 
 
-_WINDOW_LINE = re.compile(r"localparam\s+int\s+unsigned\s+WINDOW_CYCLES\s*=\s*(\d+)\s*;")
-
-
-def window_cycles_from_rtl(path):
-    """The counter's window length in bench-clock cycles, read from its one RTL line."""
+def rtl_localparam(path, name):
+    """The value of `localparam int unsigned NAME = N;`, which must stand once in the RTL."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as err:
         raise MeasureError(f"{path}: {err.strerror}") from None
-    found = _WINDOW_LINE.findall(text)
+    line = re.compile(r"localparam\s+int\s+unsigned\s+" + re.escape(name) + r"\s*=\s*(\d+)\s*;")
+    found = line.findall(text)
     if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} WINDOW_CYCLES lines, not one")
-    cycles = int(found[0])
+        raise MeasureError(f"{path}: {len(found)} {name} lines, not one")
+    return int(found[0])
+
+
+def window_cycles_from_rtl(path):
+    """The counter's window length in bench-clock cycles, read from its one RTL line."""
+    cycles = rtl_localparam(path, "WINDOW_CYCLES")
     if cycles < 1:
         raise MeasureError(f"{path}: WINDOW_CYCLES is {cycles}")
     return cycles

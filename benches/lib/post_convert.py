@@ -15,7 +15,6 @@ Prints code_err for each window, fs_mhz, and fs_counts = f_CLK x WINDOW_CYCLES /
 """
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -29,19 +28,9 @@ MIN_PERIODS = 20     # whole CLK periods the average needs (2 uA gives about 600
 DEAD_SWING = 0.1     # V: a CLK that swings less than this made no edge
 MIN_WINDOWS = 3      # windows the bench must read
 
-_GAP_LINE = re.compile(r"localparam\s+int\s+unsigned\s+GAP_CYCLES\s*=\s*(\d+)\s*;")
-
-
 def gap_cycles_from_rtl(path):
     """The counter's gap in bench-clock cycles, read from its one RTL line."""
-    try:
-        with open(path) as handle:
-            found = _GAP_LINE.findall(handle.read())
-    except OSError as err:
-        raise ifcmeas.MeasureError(f"{path}: {err.strerror}") from None
-    if len(found) != 1:
-        raise ifcmeas.MeasureError(f"{path}: {len(found)} GAP_CYCLES lines, not one")
-    return int(found[0])
+    return ifcmeas.rtl_localparam(path, "GAP_CYCLES")
 
 
 def value_at(t, y, time):

@@ -12,11 +12,11 @@ Cause: not found. The stops depend on the step history: with an earlier stage ne
 point in 12 us, while 0.1 ns and 0.25 ns ran through; with the later stage netlist (weak
 preset and clamp), 0.5 and 1 ns ran 12 us and 2 ns stopped at 3.7-5.5 us.
 
-Fix for now: the bench caps the step at 0.1 ns, which has run through every time it was
-tried (three 12 us runs, the 63 us tt run of the bench, a 21.5 us run at 4 uA). With
-0.5 ns the bench's own tt run stopped at 10.4 us. The cost is about 15 CPU minutes a
-corner. `set xtrtol=7` restores ngspice's usual trtol for the analog part (with any
-XSPICE device ngspice lowers trtol to 1, which only adds points). A stop voids the run
-(the post script finds fewer than three reads), so it cannot pass unseen. The
-regenerative trip of ifc_stage is the first suspect; once its transient runs with 0.5-1
-ns steps, the bench can take them and run about three times faster.
+Fix: the benches' simulator options carry a tighter charge tolerance (chgtol = 1e-16,
+signoff/goolic.toml; doc/notes/tran_timestep_iin.md), and the bench's step is the bound
+from the ramp slope, C x 2 mV / I (0.14 ns at 2 uA). With both, the bench ran through at
+tt, slow and fast; a tt run takes about 20 CPU minutes. Before that, a 0.1 ns cap had run
+through every time it was tried, and 0.5 ns had stopped at 10.4 us. `set xtrtol=7`
+restores ngspice's usual trtol for the analog part (with any XSPICE device ngspice lowers
+trtol to 1, which only adds points). A stop voids the run (the post script finds fewer
+than three reads), so it cannot pass unseen.
