@@ -5,13 +5,17 @@
 Checks that the current is a plain SPICE number (20n, 2u, 1.5e-6, 0; an 'A' may follow)
 within 0 to 4 uA, then runs the convert bench (benches/convert.sp: transistors, the
 counter RTL in d_cosim, three windows) at the typical corner through `signoff sim`,
-which prints what it measured: the clock frequency (fs_mhz), each window's code error
-and the code that the product's 32.768 kHz window gives (fs_counts). The bench clock is
+then prints what the bench's post script measured: the clock frequency, each window's
+code and code error, and the code that the product's 32.768 kHz window gives
+(fs_counts). The rows that signoff prints beside it are judged at 2 uA; at another
+current they only inform (full_scale then reads "missed"). The bench clock is
 5 MHz, or half the expected converter clock below 2 uA (the counter needs its clock
 faster than the bench clock; half leaves room for the corners), so every current costs
-about the same simulated steps. Exits 2 on a malformed current, 1 when the simulation or its measurement fails.
+about the same simulated steps. Exits 2 on a malformed current, 1 when the simulation or its measurement fails
+(the post script printed no frequency).
 """
 
+import glob
 import re
 import subprocess
 import sys
@@ -21,6 +25,7 @@ NUMBER = re.compile(r"^([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)([fpnum]?)[aA]?$
 I_MAX = 4e-6            # twice full scale: over-range is shown, the transient stays short
 F_REF_MAX = 5e6         # the bench's own bench clock
 HZ_PER_AMP = 5e12       # about 10 MHz at 2 uA (the full_scale row)
+POST_LOG = "build/signoff/goolic.sim.convert/spec/convert/*/post.log"
 
 
 def parse_current(text):
@@ -53,8 +58,16 @@ def main(argv):
     command = ["signoff", "sim", "signoff/goolic.toml", "convert", "--corner", "tt",
                "--at", f"iin={amps:.6g}", "--at", f"fref={bench_clock(amps):.6g}"]
     print(f"convert: {amps * 1e9:.4g} nA at the typical corner: {' '.join(command)}", flush=True)
-    done = subprocess.run(command, check=False)
-    return 0 if done.returncode == 0 else 1
+    subprocess.run(command, check=False)
+    logs = glob.glob(POST_LOG)
+    if len(logs) != 1:
+        print(f"convert: {len(logs)} post logs of the convert bench, not one", file=sys.stderr)
+        return 1
+    with open(logs[0]) as handle:
+        measured = handle.read()
+    print(f"convert: measured ({logs[0]}):")
+    print(measured, end="")
+    return 0 if "fs_mhz = " in measured else 1
 
 
 if __name__ == "__main__":

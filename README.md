@@ -86,11 +86,18 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus Verilog and P
     make check                # own tests, then `signoff run` whole on each configuration
 
 `make convert` runs the convert bench (transistors, the counter RTL in ngspice's
-d_cosim, three windows of a 5 MHz bench clock) at the typical corner at the current
-given, and prints the clock frequency, each window's code and the code that the
-product's 32.768 kHz window gives (`fs_counts`). A malformed IIN stops with an error
-before anything runs; 0 A gives code 0; an input above full scale (up to 4 uA) gives a
-larger code, and the counter saturates at 65535 rather than wrap.
+d_cosim, three windows) at the typical corner at the current given, and prints the
+clock frequency, each window's code and the code that the product's 32.768 kHz window
+gives (`fs_counts`). The bench clock is 5 MHz, or half the expected converter clock
+below 2 uA, since the counter needs its clock faster than the bench clock. The rows
+that signoff prints beside it are judged at 2 uA; at another current `full_scale` reads
+"missed" and only informs. A malformed IIN stops with an error before anything runs;
+0 A gives code 0 (run on 2026-12-25: three windows, code 0, in 29 s); an input above
+full scale (up to 4 uA) gives a larger code, and the counter saturates at 65535 rather
+than wrap (Icarus smoke test). `make convert IIN=200n` gave 1.059 MHz and codes 204,
+203, 203 in 192 us windows of a 500 kHz bench clock (code error at most 0.71), so 3,102
+counts in the product's window; it takes about 30 CPU minutes, as every current does
+(the time step is bound to the ramp slope).
 
 `make check` runs the project's own tests (`tests/`: the measurement code against
 signals with known answers, the post scripts, the counter's Icarus smoke test), then
