@@ -24,7 +24,7 @@ GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three win
 * ngspice's usual truncation-error control for the analog part (with any XSPICE device
 * ngspice would otherwise lower trtol to 1, which only adds time points; the XSPICE
 * devices here are digital).
-* Cost: 63 us of transient, about 15 CPU minutes at tt, 16 at fast, 21 at slow.
+* Cost: 63 us of transient at 2 uA, about 20-24 CPU minutes a corner (CI run, 2026-12-25).
 .include $ROOT/spice/ifc_core.spice
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -11,8 +11,8 @@ code and code error, and the code that the product's 32.768 kHz window gives
 current they only inform (full_scale then reads "missed"). The bench clock is
 5 MHz, or half the expected converter clock below 2 uA (the counter needs its clock
 faster than the bench clock; half leaves room for the corners), so every current costs
-about the same simulated steps. Exits 2 on a malformed current, 1 when the simulation or its measurement fails
-(the post script printed no frequency).
+about the same simulated steps. Exits 2 on a malformed current, 1 when the simulation
+or its measurement fails (the post script printed no frequency).
 """
 
 import glob

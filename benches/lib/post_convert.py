@@ -92,7 +92,8 @@ def main():
     period_cycles = window_cycles + gap_cycles_from_rtl(RTL)
 
     reads, f_ref = window_codes(t, clkref, code, valid, period_cycles)
-    rising = ifcmeas.crossings(t, clk, 0.5 * (min(clk) + max(clk)), "rise")
+    level = 0.5 * (min(clk) + max(clk))
+    rising = ifcmeas.crossings(t, clk, level, "rise")
     if max(clk) - min(clk) < DEAD_SWING or len(rising) < 2:
         # No input current (or a ring that does not run): CLK makes no whole period in the
         # run, so its frequency is 0 within 1 / run length; the counter must read 0.
@@ -101,7 +102,6 @@ def main():
         print(f"CLK makes no whole period in {t[-1] * 1e6:.4g} us")
         f_clk = 0.0
     else:
-        level = 0.5 * (min(clk) + max(clk))
         f_clk = ifcmeas.mean_frequency(t, clk, level, "rise", SKIP_EDGES, MIN_PERIODS)
     if len(reads) < MIN_WINDOWS:
         raise ifcmeas.MeasureError(f"{len(reads)} windows read, fewer than {MIN_WINDOWS}")
