@@ -51,7 +51,11 @@ XRIP RN R VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XRIN RN R VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * --- memory node QN (high = not set) ---
 XQS  QN S VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; set: pulls QN low in < 0.1 ns
-XQR  QN RN VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; clear: pulls QN high
+XQR  QN RN QE VDD sg13_lv_pmos w=0.5u l=0.13u   ; clear: pulls QN high
+XQRE QE ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; clear only with EN high
+XQE  QN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; EN low sets the memory: a park once begun completes
+XENP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XQL  QN PL VDD VDD sg13_lv_pmos w=0.15u l=10u   ; weak pull-up, ~1/130 of a PL unit (~15 nA): a set decays in ~1 us
 XCQ  QN VSS cap_cmim w=4u l=4u                  ; 24 fF: holds a set against XQL and leakage
 * --- PARK = NAND(QN, EN): high when EN is low or the memory is set; PARKN = not PARK ---
