@@ -5,8 +5,10 @@
 #   make check              own tests, then `signoff run` whole on each configuration
 #   make test               own tests only (measurement code, counter smoke test)
 #   make sim BENCH=inl CORNER=tt   one bench at one corner, while designing
+#   make rules              own checks of LU.b and wide-metal spacing on the drawn core
+#                           (GDS=build/gds/ifc_core.gds TOPCELL=ifc_core)
 #
-# Needs ngspice, Icarus Verilog, Python 3 with pytest, the kit under $$PDK_ROOT, and
+# Needs ngspice, Icarus Verilog, Python 3 with pytest and klayout, the kit under $$PDK_ROOT, and
 # `signoff` (the project's sign-off; only its last line SIGNOFF PASS is signed off).
 
 SHELL      := /bin/bash
@@ -14,10 +16,12 @@ PYTHON     ?= python3
 IIN        ?= 2u
 BENCH      ?= inl
 CORNER     ?= tt
+GDS        ?= build/gds/ifc_core.gds
+TOPCELL    ?= ifc_core
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP        := build/rtl/goolic_counter.vvp
 
-.PHONY: all rtl test check convert sim clean
+.PHONY: all rtl test check convert sim rules clean
 
 all: rtl
 
@@ -49,6 +53,9 @@ convert: rtl
 
 sim: rtl
 	signoff sim signoff/goolic.toml $(BENCH) --corner $(CORNER)
+
+rules:
+	$(PYTHON) layout/own_rules.py $(GDS) $(TOPCELL)
 
 clean:
 	rm -rf build
