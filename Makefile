@@ -2,11 +2,13 @@
 #
 #   make convert IIN=200n   the main job: the whole converter at the typical corner,
 #                           one input current, prints frequency and codes
-#   make check              own tests, then `signoff run` whole on each configuration
+#   make check              own tests and the drawn core, then `signoff run` whole on each configuration
+#   make layout             the drawn core, build/gds/ifc_core.gds (layout/ifc_core.py)
+#   make layout-png         its picture, doc/ifc_core_layout.png
 #   make test               own tests only (measurement code, counter smoke test)
 #   make sim BENCH=inl CORNER=tt   one bench at one corner, while designing
 #
-# Needs ngspice, Icarus Verilog, Python 3 with pytest, the kit under $$PDK_ROOT, and
+# Needs ngspice, Icarus Verilog, KLayout, Python 3 with pytest, the kit under $$PDK_ROOT, and
 # `signoff` (the project's sign-off; only its last line SIGNOFF PASS is signed off).
 
 SHELL      := /bin/bash
@@ -16,17 +18,32 @@ BENCH      ?= inl
 CORNER     ?= tt
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP        := build/rtl/goolic_counter.vvp
+GDS        := build/gds/ifc_core.gds
+KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl test check convert sim clean
+.PHONY: all rtl layout layout-png test check convert sim clean
 
 all: rtl
 
 rtl: $(VVP)
 
+layout: $(GDS)
+
+layout-png: doc/ifc_core_layout.png
+
 # The counter as the whole-circuit benches run it, through ngspice's d_cosim (Icarus).
 $(VVP): rtl/goolic_counter.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# The core from the kit's KLayout PCells; a stale GDS goes first, so a failed script leaves none.
+$(GDS): layout/ifc_core.py
+	@mkdir -p $(dir $@)
+	rm -f $@
+	$(KLAYOUT) -r $< -rd gds=$@
+
+doc/ifc_core_layout.png: layout/ifc_core_png.py $(GDS)
+	$(KLAYOUT) -r $< -rd gds=$(GDS) -rd png=$@
 
 build/rtl/goolic_counter_smoke.vvp: rtl/goolic_counter.sv tb/goolic_counter_smoke_tb.sv
 	@mkdir -p $(dir $@)
@@ -36,7 +53,7 @@ test: build/rtl/goolic_counter_smoke.vvp
 	$(PYTHON) -m pytest -q tests
 	vvp -n build/rtl/goolic_counter_smoke.vvp
 
-check: rtl test
+check: rtl test layout
 	@set -o pipefail; status=0; \
 	for config in $(CONFIGS); do \
 	  start=$$(date +%s); \

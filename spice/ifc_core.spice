@@ -65,11 +65,4 @@ XP1N PARK QN PA VSS sg13_lv_nmos w=0.6u l=0.13u
 XP2N PA EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPKP PARKN PARK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPKN PARKN PARK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* --- estimated wire loads ---
-CW1 RAMP1 VSS 2f   ; estimated wire load: mirror output O1 to stage 1 (~20 um)
-CW2 RAMP2 VSS 2f   ; estimated wire load: mirror output O2 to stage 2
-CW3 RAMP3 VSS 2f   ; estimated wire load: mirror output O3 to stage 3
-CWP PARK VSS 2f    ; estimated wire load: PARK to stage 1
-CWN PARKN VSS 2f   ; estimated wire load: PARKN to stage 2
-CWQ QN VSS 1f      ; estimated wire load: QN
 .ends ifc_core

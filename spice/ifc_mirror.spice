@@ -19,6 +19,4 @@ XMD  IIN IIN VDD VDD sg13_lv_pmos w=6u l=12u   ; diode: sets V_SG for the input 
 XMO1 O1  IIN VDD VDD sg13_lv_pmos w=6u l=12u   ; copy to stage 1 ramp
 XMO2 O2  IIN VDD VDD sg13_lv_pmos w=6u l=12u   ; copy to stage 2 ramp
 XMO3 O3  IIN VDD VDD sg13_lv_pmos w=6u l=12u   ; copy to stage 3 ramp
-CWG  IIN VDD 10f  ; estimated wire load: gate line across the four units (~100 um)
-* The routes O1..O3 to the ramps are counted in the ramp capacitance of ifc_stage.
 .ends ifc_mirror

@@ -60,8 +60,4 @@ XMK  RAMP RAMP KC VSS sg13_lv_nmos w=0.3u l=2u  ; clamp diode, W/L = 0.15: RAMP 
 * --- integrating capacitor and R_comp ---
 XC   RAMP BP cap_cmim w=10u l=9.3u             ; C = 140 fF; with ~10 fF of parasitics and the residual delay: 10 MHz at 2 uA, tt
 XR   BP VSS VSS rppd w=0.5u l=50u              ; R_comp ~20 kohm: R C ~2.8 ns (hold condition at fast, see above)
-* --- estimated wire loads ---
-CWR  RAMP VSS 3f     ; estimated wire load: RAMP to the next stage's sense gate and the mirror
-CWX  X VSS 0.5f      ; estimated wire load: X, short local route
-CWY  Y VSS 2f        ; estimated wire load: Y to the discharge gate, the switch and the PARK decode
 .ends ifc_stage
