@@ -1,10 +1,10 @@
-.subckt ifc_stage VDD VSS IN RAMP X Y PL RST PRE
+.subckt ifc_stage VDD VSS IN RAMP X Y YD PL RST PRE
 * LOAD BIAS
 XLU  NB PL VDD VDD sg13_lv_pmos w=2u l=2u        ; PL unit, 1 uA at tt
 XNB  NB NB VSS VSS sg13_lv_nmos w=0.5u l=4u      ; long L: the turnaround matches within 1 %
 XNC  PF NB VSS VSS sg13_lv_nmos w=0.5u l=4u      ; 1 uA into PF
 XPF  PF PF VDD VDD sg13_lv_pmos w=0.25u l=0.35u  ; sets each load unit near 2 uA; longer than the loads for matching
-XCPF VDD PF VDD VDD sg13_lv_pmos w=4u l=4u       ; 180 fF of gate on PF
+XCPF VDD PF VDD VDD sg13_lv_pmos w=2u l=8u       ; 180 fF of gate on PF
 * A trip swings X by a full supply through the loads' Cgd. Without XCPF that kick moves PF,
 * and so I_L, while X is still falling: 21 mV of overshoot at 2 uA against 15 mV with it.
 
@@ -24,6 +24,12 @@ XIP  Y X VDD VDD sg13_lv_pmos w=0.6u l=0.13u     ; strong pull-up: Y rises as so
 XIN  Y X VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMD  RAMP Y VSS VSS sg13_lv_nmos w=1u l=0.13u    ; ~0.3 mA: empties C in ~0.3 ns; l=0.13u leaks less than 0.3u (halo)
 
+* DECODE BUFFER
+XBP1 YN Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u     ; 1 fF on Y
+XBN1 YN Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XBP2 YD YN VDD VDD sg13_lv_pmos w=1u l=0.13u      ; YD drives ~25 fF of decode route
+XBN2 YD YN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
 * RESET AND PRESET
 XMR  RAMP RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP  RAMP PRE VDD VDD sg13_lv_pmos w=0.3u l=4u   ; weak preset, ~4 uA at tt
@@ -40,9 +46,4 @@ XR   BP VSS VSS rppd w=0.5u l=38u                ; R_comp, R C ~2.5 ns: see belo
 * R_comp C buys back the constant loop delay and about 0.6 of the trip overshoot's delay at
 * full scale, which cancels most of the overshoot's sqrt(I) error; 5 R C stays well inside
 * the hold third at the fast corner's full scale.
-
-* ESTIMATED WIRE LOADS
-CWR  RAMP VSS 3f
-CWX  X VSS 0.5f
-CWY  Y VSS 2f
 .ends ifc_stage
