@@ -15,7 +15,7 @@ IIN        ?= 2u
 BENCH      ?= inl
 CORNER     ?= tt
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VVP        := build/rtl/goolic_counter.vvp
+VVP        := build/rtl/goolic_counter.vvp build/rtl/startup_enable.vvp
 
 .PHONY: all rtl test check convert sim clean
 
@@ -23,8 +23,13 @@ all: rtl
 
 rtl: $(VVP)
 
-# The counter as the whole-circuit benches run it, through ngspice's d_cosim (Icarus).
-$(VVP): rtl/goolic_counter.sv
+# The counter as the whole-circuit benches run it, through ngspice's d_cosim (Icarus),
+# and the startup bench's EN sequence.
+build/rtl/goolic_counter.vvp: rtl/goolic_counter.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+build/rtl/startup_enable.vvp: benches/startup_enable.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 

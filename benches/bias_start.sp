@@ -1,34 +1,37 @@
 GOOLIC bias_start: start-up of the sense-load reference and of the ring with EN high
-* Whole converter as transistors. Six cases, of which five run (ramp_1m is left out, see
-* the control block):
-*   ref_200n  steady supply, 200 nA settled parked, EN rises: the EN-started period
-*   ref_2u    the same at 2 uA
-*   ramp_10u  VDD 0 -> vdd in 10 us, EN high (it follows the ramping supply through 1 kohm), 200 nA
-*   ramp_1m   VDD 0 -> vdd in 1 ms, EN high, 200 nA
-*   in_step   steady supply, EN high with 0 A in (the 500 Mohm of the sensing path still
-*             draws ~1.5 nA, so the ring crawls), then 200 nA
-*   ramp_2u   VDD 0 -> vdd in 1 us, EN high, 2 uA: the three ramps start together from 0 V,
-*             in phase, which only the PARK in-phase latch of ifc_core breaks up
+* Whole converter as transistors. The EN-started references (EN rises on a steady supply
+* from a long park) and the start-up cases:
+*   ref_200n    200 nA, the EN-started period for ramp_10u and in_step
+*   ref_2u      2 uA, for ramp_2u and inphase_2u
+*   ref_20n     20 nA, for ramp_1m
+*   ramp_10u    VDD 0 -> vdd in 10 us, EN high (it follows VDD through 1 kohm), 200 nA
+*   ramp_1m     VDD 0 -> vdd in 1 ms, EN high, 20 nA
+*   in_step     EN high with 0 A in (the 500 Mohm still feeds the mirror ~1.5 nA), then
+*               200 nA
+*   ramp_2u     VDD 0 -> vdd in 1 us, EN high, 2 uA (the park memory starts set)
+*   inphase_2u  steady supply, EN high, 2 uA, from the in-phase state with the park
+*               memory clear (the .ic below). It falls into the normal sequence within a
+*               cycle even with the set decode broken, so it does not cover the decode
+*               (doc/notes/bias_start_inphase_decode.md)
 * Each start-up case prints
 *   started         1 when the reference current I_UNIT, averaged over each half of the
-*                   measured window, is within 1 % of the EN-started case's and moved less
-*                   than 0.5 % between the halves, and the CLK period, averaged over whole
-*                   periods, is within 5 % of the EN-started one at the same current; else 0
+*                   measured window, is within 1 % of the 200 nA reference's and moved
+*                   less than 0.5 % between the halves, and the CLK period, averaged over
+*                   whole periods, is within 5 % of the EN-started one, and the transient
+*                   reached its stop time; else 0
 *   i_ref_ua        I_UNIT over the second half of the window
 *   period_dev_pct  (period - EN-started period) / EN-started period
-* I_UNIT: the current of a PMOS unit w=2u l=2u, source and bulk at VDD, gate at PL, into a
-* node held at 0.4 V (the PL convention); see the probe below.
-* Time step: max step = C x 2 mV / I with C = 140 fF, 1.4 ns at 200 nA and 0.14 ns at 2 uA,
-* except in ramp_1m: the ring runs through most of its 1 ms ramp (some 600 periods), and it
-* runs at 14 ns (a 14 mV step on a ramp's ~0.4 V swing; the solver's own step control sets
-* the edges). Every period figure is averaged over 10 whole periods; at 14 ns the averaged
-* period moved by 0.06 % against 1.4 ns in a 20 us scratch run of a stand-in ring, far
-* inside the 5 % test.
+* I_UNIT is the current of a PMOS unit w=2u l=2u, source and bulk at VDD, gate at PL,
+* drain held at 0.4 V (the probe below).
+* Max step C x 2 mV / I with C = 140 fF: 14 ns at 20 nA, 1.4 ns at 200 nA, 0.14 ns at
+* 2 uA. The 1 ms ramp runs at 20 nA, where that bound allows 14 ns steps over its 1 ms
+* (at 200 nA the case alone took about 15 CPU minutes). The bench takes 9-12 CPU minutes
+* a corner, ramp_1m 4.5 of them.
 .include $ROOT/spice/ifc_core.spice
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Case parameters (the control block sets them):
+* CASE PARAMETERS (the control block sets them)
 * VDD ramps from vs x vdd to vdd in tr (vs = 1: steady supply)
 .param tr=1n
 .param vs=1
@@ -40,28 +43,44 @@ GOOLIC bias_start: start-up of the sense-load reference and of the ring with EN 
 .param i1=200n
 .param tin=2m
 
-vdd vdd 0 pwl(0 {vs*vdd} {tr} {vdd})
-ven en_src 0 pwl(0 {ens*vs*vdd} {tr} {ens*vdd} {ten} {ens*vdd} {ten+1n} {vdd})
+* The dc values (0) serve only the probe's operating points after each transient, which
+* then need not solve a running ring; a transient starts from the pwl's value at 0.
+vdd vdd 0 dc 0 pwl(0 {vs*vdd} {tr} {vdd})
+ven en_src 0 dc 0 pwl(0 {ens*vs*vdd} {tr} {ens*vdd} {ten} {ens*vdd} {ten+1n} {vdd})
 ren en_src en 1k
-* Sensing path: the sensed current, with the source's 500 Mohm and 2 pF. While VDD is
-* still too low for the mirror to carry the current, the ideal sink pulls IIN below
-* ground (on the 1 ms ramp, to about -100 V through the 500 Mohm). An N+ junction on IIN
-* (kit dantenna, 2u x 2u) would hold it near -0.5 V, but with it the whole circuit's
-* transient stalled on the 10 us ramp too (doc/notes/bias_start_ramp_1m_stall.md); the
-* 10 us ramp runs without it, and the 1 ms case, which needs it, is left out.
-isense iin 0 pwl(0 {i0} {tin} {i0} {tin+1n} {i1})
+
+* Sensing path: the sensed current, with the source's 500 Mohm and 2 pF. The sink
+* saturates as a subthreshold NMOS does, I (1 - exp(-V / 25 mV)), so it carries the set
+* current above ~0.1 V and none at ground; below ground it continues as the resistor of
+* its slope at 0 V, so no junction has to hold IIN up while VDD is too low for the mirror
+* (the kit's N+ junction stalled the 1 ms ramp, doc/notes/bias_start_ramp_1m_stall.md).
+* The set current is the voltage on iset / 1 Mohm.
+iset 0 iset pwl(0 {i0} {tin} {i0} {tin+1n} {i1})
+rset iset 0 1meg
+bsense iin 0 i = 1e-6 * v(iset) * (v(iin) > 0 ? 1 - exp(-v(iin) / 25m) : v(iin) / 25m)
 rsense iin 0 500meg
 csense iin 0 2p
+
 xdut vdd 0 iin en clk goolic
-* CLK load: the counter's clock pin (a kit buffer, on its own supply) and 50 fF of wiring.
+
+* CLK load: the counter's clock pin (a kit buffer, on its own supply) and 50 fF of wiring
 vddl vddl 0 {vdd}
 xload clk_pin clk vddl 0 sg13g2_buf_2
 cwire clk 0 50f
-* I_UNIT probe, apart from the IP: a PMOS unit on its own supply at vdd, its V_SG set by
-* vgp, its drain held at 0.4 V. After each transient, vgp takes the V_SG that PL had
-* (VDD - V(PL), averaged over each half of the measured window) and an operating point
-* gives the unit's current. (A probe tied to the PL net itself, even a VCVS, changed the
-* transient's path and stopped it with 'timestep too small'.)
+
+* Initial state of every transient: the three ramps at 0, X1..X3 and the memory node QN at
+* the supply (at 0 on a supply ramp, vs = 0). With EN high on a steady supply (inphase_2u)
+* this is the in-phase state with the memory clear; with EN low the ring parks from it
+* within ~30 ns, long before EN rises.
+.ic v(xdut.xcore.ramp1)=0 v(xdut.xcore.ramp2)=0 v(xdut.xcore.ramp3)=0
++ v(xdut.xcore.x1)={vs*vdd} v(xdut.xcore.x2)={vs*vdd} v(xdut.xcore.x3)={vs*vdd}
++ v(xdut.xcore.qn)={vs*vdd}
+
+* I_UNIT probe, apart from the IP: a PMOS unit on its own supply, its V_SG set by vgp, its
+* drain held at 0.4 V. After each transient, vgp takes the V_SG that PL had (VDD - V(PL),
+* averaged over each half of the measured window) and an operating point gives the
+* unit's current. (A probe on the PL net itself changed the transient's path,
+* doc/notes/bias_start_pl_probe.md.)
 vpv pv 0 {vdd}
 vgp pv pg 0.5
 xunit ounit pg pv pv sg13_lv_pmos w=2u l=2u
@@ -69,13 +88,10 @@ vunit ounit 0 0.4
 
 .control
 save v(clk) v(vdd) v(xdut.pl)
-* k = 1, 2: EN-started references; 3 to 6: the start-up cases.
-* Per case: tmeas (start of the window of 10 whole periods), tmax, tstop (room for periods
-* 1.6 times the typical ones).
-* Case 4 (ramp_1m) is left out of the run: the whole circuit's transient stalls near
-* VDD = 0.48 V on the 1 ms ramp (doc/notes/bias_start_ramp_1m_stall.md), and the case
-* stands open in signoff/pending. Its parameters stay below for the day it runs.
-foreach k 1 2 3 5 6
+* Per case: tmeas (start of the measured window), nmid and nend (the CLK rises after
+* tmeas that end each half of the window, which starts at the first), tmax, and for a
+* reference tstop. A start-up case stops at tmeas + 1.3 nend times its reference's period.
+foreach k 1 2 3 4 5 6 7 8
   if $k = 1
     set case = ref_200n
     alterparam tr=1n
@@ -86,8 +102,10 @@ foreach k 1 2 3 5 6
     alterparam i1=200n
     alterparam tin=2m
     set tmeas = 3u
+    set nmid = 4
+    set nend = 7
     set tmax = 1.4n
-    set tstop = 19u
+    set tstop = 13u
   end
   if $k = 2
     set case = ref_2u
@@ -99,10 +117,27 @@ foreach k 1 2 3 5 6
     alterparam i1=2u
     alterparam tin=2m
     set tmeas = 0.5u
+    set nmid = 4
+    set nend = 7
     set tmax = 0.14n
-    set tstop = 2.1u
+    set tstop = 1.5u
   end
   if $k = 3
+    set case = ref_20n
+    alterparam tr=1n
+    alterparam vs=1
+    alterparam ens=0
+    alterparam ten=1u
+    alterparam i0=20n
+    alterparam i1=20n
+    alterparam tin=2m
+    set tmeas = 16u
+    set nmid = 3
+    set nend = 5
+    set tmax = 14n
+    set tstop = 80u
+  end
+  if $k = 4
     set case = ramp_10u
     alterparam tr=10u
     alterparam vs=0
@@ -111,24 +146,28 @@ foreach k 1 2 3 5 6
     alterparam i0=200n
     alterparam i1=200n
     alterparam tin=2m
-    set tmeas = 18u
+    set tmeas = 16u
+    set nmid = 4
+    set nend = 7
     set tmax = 1.4n
-    set tstop = 34u
+    set tref = "$tref200"
   end
-  if $k = 4
+  if $k = 5
     set case = ramp_1m
     alterparam tr=1m
     alterparam vs=0
     alterparam ens=1
     alterparam ten=1.001m
-    alterparam i0=200n
-    alterparam i1=200n
+    alterparam i0=20n
+    alterparam i1=20n
     alterparam tin=2m
-    set tmeas = 1.008m
+    set tmeas = 1.02m
+    set nmid = 3
+    set nend = 5
     set tmax = 14n
-    set tstop = 1.024m
+    set tref = "$tref20"
   end
-  if $k = 5
+  if $k = 6
     set case = in_step
     alterparam tr=1n
     alterparam vs=1
@@ -137,11 +176,13 @@ foreach k 1 2 3 5 6
     alterparam i0=0
     alterparam i1=200n
     alterparam tin=6u
-    set tmeas = 21u
+    set tmeas = 18u
+    set nmid = 4
+    set nend = 7
     set tmax = 1.4n
-    set tstop = 37u
+    set tref = "$tref200"
   end
-  if $k = 6
+  if $k = 7
     set case = ramp_2u
     alterparam tr=1u
     alterparam vs=0
@@ -150,20 +191,44 @@ foreach k 1 2 3 5 6
     alterparam i0=2u
     alterparam i1=2u
     alterparam tin=2m
-    set tmeas = 4.5u
+    set tmeas = 3.5u
+    set nmid = 4
+    set nend = 7
     set tmax = 0.14n
-    set tstop = 6.1u
+    set tref = "$tref2u"
+  end
+  if $k = 8
+    set case = inphase_2u
+    alterparam tr=1n
+    alterparam vs=1
+    alterparam ens=1
+    alterparam ten=2n
+    alterparam i0=2u
+    alterparam i1=2u
+    alterparam tin=2m
+    set tmeas = 0.5u
+    set nmid = 4
+    set nend = 7
+    set tmax = 0.14n
+    set tref = "$tref2u"
+  end
+  if $k > 3
+    let tstopv = $tmeas + 1.3 * $nend * $tref
+    set tstop = "$&tstopv"
   end
   reset
   tran $tmax $tstop 0 $tmax
+
+  * window of whole periods; a failed meas keeps its old value, hence the resets
   let vh = v(vdd)[length(v(vdd))-1] / 2
+  let tlast = time[length(time)-1]
   let ta = -1
   let tm = -1
   let tb = -1
   meas tran ta when v(clk)=$&vh rise=1 td=$tmeas
-  meas tran tm when v(clk)=$&vh rise=6 td=$tmeas
-  meas tran tb when v(clk)=$&vh rise=11 td=$tmeas
-  let tper = (tb - ta) / 10
+  meas tran tm when v(clk)=$&vh rise=$nmid td=$tmeas
+  meas tran tb when v(clk)=$&vh rise=$nend td=$tmeas
+  let tper = (tb - ta) / ($nend - 1)
   let vsg = v(vdd) - v(xdut.pl)
   let vsg_a = 0
   let vsg_b = 0
@@ -176,6 +241,9 @@ foreach k 1 2 3 5 6
   set tperv = "$&tper"
   set tav = "$&ta"
   set tbv = "$&tb"
+  set tlastv = "$&tlast"
+
+  * I_UNIT at each half's V_SG
   alter vgp dc = $vsga
   op
   let iu = i(vunit)
@@ -189,6 +257,7 @@ foreach k 1 2 3 5 6
   let tb = $tbv
   let i_a = abs($iua)
   let i_b = abs($iub)
+  let reached = $tlastv >= $tstop * 0.999999
   if $k = 1
     set tref200 = "$&tper"
     set iref0 = "$&i_b"
@@ -200,17 +269,17 @@ foreach k 1 2 3 5 6
     let period_2u_ns = tper * 1e9
     print period_2u_ns
   end
-  if $k > 2
-    if $k = 6
-      let tcmp = $tref2u
-    else
-      let tcmp = $tref200
-    end
-    let period_dev_pct = 100 * (tper - tcmp) / tcmp
+  if $k = 3
+    set tref20 = "$&tper"
+    let period_20n_us = tper * 1e6
+    print period_20n_us
+  end
+  if $k > 3
+    let period_dev_pct = 100 * (tper - $tref) / $tref
     let iref_dev = abs(i_b - $iref0) / $iref0
     let iref_drift = abs(i_b - i_a) / (i_b + 1e-15)
     let started = 0
-    if (ta > 0) & (tb > ta) & (abs(period_dev_pct) < 5) & (iref_dev < 0.01) & (iref_drift < 0.005)
+    if reached & (ta > 0) & (tb > ta) & (abs(period_dev_pct) < 5) & (iref_dev < 0.01) & (iref_drift < 0.005)
       let started = 1
     end
     let i_ref_ua = i_b * 1e6

@@ -1,15 +1,16 @@
-GOOLIC power: supply current at 2 uA input, less the input current, over whole periods
-* Whole converter as transistors at the corner's supply. The input settles parked, EN rises,
-* and the post script (benches/lib/post_power.py) averages the supply current over 20 whole
-* CLK periods after the first four edges and subtracts the current drawn by the sensing
-* path (measured through vmeas). The CLK load's kit buffer is on its own supply, so the
-* counter is excluded; the 50 fF of wiring is charged by the IP's buffer and counts.
+GOOLIC power: supply current at 2 uA input, less the input current, running and parked
+* Whole converter as transistors at the corner's supply. The input settles parked, EN
+* rises at 1 us, and the post script (benches/lib/post_power.py) averages the supply
+* current over 20 whole CLK periods after the first four edges, and from 0.5 to 0.9 us
+* while parked; from each it subtracts the current drawn by the sensing path (measured
+* through vmeas). The CLK load's kit buffer is on its own supply, so the counter is
+* excluded; the 50 fF of wiring is charged by the IP's buffer and counts.
 .include $ROOT/spice/ifc_core.spice
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param iin=2u
-.param ten=50n
+.param ten=1u
 
 vdd vdd 0 {vdd}
 * Sensing path, measured where it leaves the IP.
@@ -27,11 +28,11 @@ cwire clk 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) i(vdd) i(vmeas)
+save v(clk) v(en) i(vdd) i(vmeas)
 let tmax = 140f * 2m / 2u
-let tstop = 50n + 27 * 2.6e-13 / 2u
+let tstop = 1u + 27 * 2.6e-13 / 2u
 tran $&tmax $&tstop 0 $&tmax
-wrdata power.dat v(clk) i(vdd) i(vmeas)
+wrdata power.dat v(clk) v(en) i(vdd) i(vmeas)
 echo "power_point 0 2e-6 $&tmax power.dat"
 .endc
 .end

@@ -1,4 +1,4 @@
-GOOLIC stage: loop delay, trip overshoot, ramp start level and cap residual at 2 uA
+GOOLIC stage: loop delay, trip overshoot, ramp start level, cap residual and mirror headroom at 2 uA
 * Whole converter as transistors (spice/goolic.spice: ifc_core, ifc_bias, ifc_outbuf).
 * A replica stage on its own ifc_bias gives the static threshold V_T by a DC sweep of its
 * IN (X crossing VDD/2, falling). Then the ring runs at 2 uA and one settled cycle of
@@ -11,6 +11,13 @@ GOOLIC stage: loop delay, trip overshoot, ramp start level and cap residual at 2
 *   ramp_start_mv  RAMP3 at its release, extrapolated back from its slope 2-12 ns later
 *                  (about I R_comp plus what the cap still holds)
 *   cap_residual_mv  voltage across C3 (RAMP3 - bottom plate) at the release
+*   v_sd_min_mv    VDD - RAMP1 when X2 falls: the least V_SD of mirror copy O1 while its
+*                  ramp times (0 to V_T plus the overshoot)
+*   iin_excursion_mv  IIN at the next crossing (RAMP3 rising through V_T, which ends
+*                  RAMP1's hold), less IIN at the parked operating point: what is left of
+*                  the kick that O1 gives the mirror's gate once RAMP1 climbs past the
+*                  copy's saturation in the hold
+*   ramp_peak_mv   RAMP1's highest value in its hold, up to that crossing
 *   f_mhz          CLK frequency over 5 whole periods
 * Time step: max 20 ps around the measured cycle (C x 2 mV / I = 140 ps elsewhere).
 .include $ROOT/spice/ifc_core.spice
@@ -46,7 +53,7 @@ let vt_mv = vt * 1000
 print vt_mv
 * vectors stay in the dc plot: carry V_T over as a variable
 set vts = $&vt
-save v(clk) v(vdd) v(xdut.xcore.ramp1) v(xdut.xcore.x2) v(xdut.y2) v(xdut.xcore.ramp2) v(xdut.xcore.y3) v(xdut.xcore.ramp3) v(xdut.xcore.xs3.bp)
+save v(clk) v(vdd) v(iin) v(xdut.xcore.ramp1) v(xdut.xcore.x2) v(xdut.y2) v(xdut.xcore.ramp2) v(xdut.xcore.y3) v(xdut.xcore.ramp3) v(xdut.xcore.xs3.bp)
 tran 20p 1.0u 0 20p
 let vh = 0.5 * v(vdd)[0]
 let vt = $vts
@@ -73,5 +80,15 @@ meas tran r3r find v(xdut.xcore.ramp3) at=$&ty3
 meas tran b3r find v(xdut.xcore.xs3.bp) at=$&ty3
 let cap_residual_mv = (r3r - b3r) * 1000
 print ramp_start_mv cap_residual_mv
+let t3x = -1
+let iinx = -1
+let r1p = -1
+meas tran t3x when v(xdut.xcore.ramp3)=$&vt rise=1 from=$&tx2
+meas tran iinx find v(iin) at=$&t3x
+meas tran r1p max v(xdut.xcore.ramp1) from=$&tx2 to=$&t3x
+let v_sd_min_mv = (v(vdd)[0] - r1x) * 1000
+let ramp_peak_mv = r1p * 1000
+let iin_excursion_mv = (iinx - v(iin)[0]) * 1000
+print v_sd_min_mv ramp_peak_mv iin_excursion_mv
 .endc
 .end

@@ -7,7 +7,8 @@ first round is the plan's review ("Design review of the architecture (first roun
 the second round (SR) came from a later reading of the plan and the specification.
 Neither round simulated anything; the figures in the cases are hand estimates, and the
 covering runs below give the measured ones. A part not built yet is named as such, and
-its case is on the pending list (signoff/pending).
+its case is on the pending list (signoff/pending). The third round (RV) read the landed
+first cut; its table follows.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +120,9 @@ its case is on the pending list (signoff/pending).
      - the latch is cleared only in the parked state, X1 high, X2 high and X3 low,
        which can never hold together with its set (X1, X2, X3 all low).
      - bias_start bench, case at 2 uA with the three ramps started in phase from a
-       1 us supply ramp (tt: started, period within 0.01 % of the EN-started one).
+       1 us supply ramp (tt: started, period within 0.01 % of the EN-started one). The
+       park memory starts set at power-up there, so the set decode is not what parks
+       the ring; see RV-3.
    * - SR-2
      - 20 nA: RAMP passes V_T at 0.14 mV/ns; thermal noise on X (~7 mV rms) can
        reverse X while the inverter sits at its threshold and add clock edges, which
@@ -147,3 +150,98 @@ its case is on the pending list (signoff/pending).
        window's result.
      - counter smoke test in Icarus: EN low for 50 ns mid-window and over a window's
        start (valid low), EN low in the gap only (valid high).
+
+Review of the landed first cut (RV)
+-----------------------------------
+
+The circuit, the benches and their waveforms were read as they landed; RV-1 was
+confirmed in a simulation at tt, the others found by reading. The covering runs are
+`signoff sim` of each bench alone at tt, slow and fast on 2026-12-25, and scratch copies
+where a fault had to be planted; the notes named below hold the details.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - RV-1
+     - tt, 20 nA: EN low for 5 ns at T/6 after a CLK edge ends the first period at
+       1.61 T (10 ns: 1.54 T), because PARK lasted only while EN was low and the ring
+       restarted half parked.
+     - serious (R4)
+     - EN low also sets the park memory, which clears only in the parked pattern with
+       EN high (spice/ifc_core.spice), so a park once begun completes.
+     - startup bench, 29 cases: a long park and EN-low pulses of 2, 5, 10, 20 ns and
+       0.1, 1, 5 us at T/6, T/2, 5T/6 and just after RAMP2's release, each timed from
+       the ring's own edges: first_period_ratio 1.252-1.340 tt, 1.249-1.339 slow,
+       1.260-1.335 fast. Pulses of 2-10 ns at 5T/6 give the low ends: the ring already
+       stands in the parked pattern there, the park lasts ~2.5 ns, and C1 keeps part of
+       its charge through R_comp (doc/notes/startup_short_park_ramp1.md; a short first
+       period, no circuit change made).
+   * - RV-2
+     - a failed `meas` kept the previous case's edge, so a ring that never restarted
+       printed -1.5 to -2.3 and passed; a transient that stopped short did the same, and
+       the pulses were scheduled from an earlier run's timing.
+     - serious (R4)
+     - the EN sequence runs in d_cosim (benches/startup_enable.sv) and places every
+       pulse from CLK's own edges; the post script (benches/lib/post_startup.py) fails
+       the run unless every pulse has its width and phase, every restart gives two CLK
+       rises and the sequence reaches DONE; it prints the 29 ratios and cases = 29.
+     - a scratch copy with PARK held high after the first pulse fails the run at tt
+       (doc/notes/startup_held_park.md); tests/test_post_startup.py (known ratios, a
+       ring that stays parked, a transient cut short, wrong width or phase, garbled and
+       missing files).
+   * - RV-3
+     - no bench reached the in-phase state with the park memory clear, so a broken set
+       decode passed every bench.
+     - serious (DR-3, main function)
+     - bias_start case inphase_2u: .ic with the ramps at 0, X1..X3 and QN high, EN high,
+       2 uA.
+     - the case starts at tt, slow and fast (period within 0.007 % of the EN-started
+       one), but a scratch copy with XQS's gate tied to VSS passes it too: the in-phase
+       state breaks up within one cycle without the decode (tt, slow, fast at 2 uA; tt
+       at 200 nA and 20 nA). Open: the decode has no covering test
+       (doc/notes/bias_start_inphase_decode.md).
+   * - RV-4
+     - the 1 ms supply ramp was left out of bias_start; its transient stalled near
+       VDD = 0.48 V.
+     - serious (start-up row)
+     - the sensing path's sink saturates as a subthreshold NMOS does (no current at
+       0 V), so no junction is needed on IIN. The stall came from that junction: the
+       kit's dantenna reverse current steps from 0.23 pA to 37 pA at 78 mV, which IIN
+       crosses on the ramp (doc/notes/bias_start_ramp_1m_stall.md). The 1 ms ramp runs
+       at 20 nA, where the step bound allows 14 ns.
+     - bias_start, every case started at tt, slow and fast (ramp_1m period within
+       0.04 % of the EN-started one); row bias_startup met, pending row
+       bias_start_ramp_1m removed.
+   * - RV-5
+     - the reference's stability was not shown.
+     - serious (bias_stability)
+     - bias_loop command bench: breaks ifc_bias in the simulated netlist at the gate of
+       its PMOS copy on PL (1 GH to DC, 1 F to the AC source), keeps a replica of that
+       device as PL's load, and sweeps .ac 1 Hz-10 GHz around the whole converter
+       parked.
+     - bias_stability row: peak_gain_db -9.45 tt, -9.60 slow, -9.31 fast, at DC
+       (limit -6 met; the -10 dB design target missed by 0.4-0.7 dB); a DC check at tt
+       (1 mV on the broken gate moved PL by 0.338 mV against 0.337 from .ac);
+       tests/test_loopgain.py.
+   * - RV-6
+     - slow, 2 uA: a ramp keeps charging through its hold, so its mirror copy leaves
+       saturation and kicks IIN; the comments checked V_T only.
+     - minor (R1, R2)
+     - the comments of spice/ifc_mirror.spice name the hold and the kick; the inl and
+       supply rows include the effect.
+     - stage bench: least V_SD of a copy while its ramp times 778 / 613 / 942 mV
+       (tt / slow / fast), ramp peak in the hold 784 / 849 / 696 mV, IIN at the next
+       crossing 0.25 / 0.88 / 0.20 mV from its parked value.
+   * - RV-8
+     - parked, the IP still draws about 16 uA.
+     - minor (battery use)
+     - measured and reported; a low-power park is later work.
+     - power bench prints idd_parked_ua from the transient (0.5-0.9 us parked, 2 uA
+       in): 21.15 uA at tt, against 24.04 uA running.
+

@@ -8,9 +8,15 @@
 *   and the ring's mean current by sigma 0.50 % (diode plus the mean of three copies).
 * - W/L = 0.5: moderate inversion at 2 uA (gm/I 6-7 /V), which lowers the V_T mismatch
 *   gain against a W/L = 1 unit (gm/I 8-9 /V, 0.67 % at 200 nA) while V_SG(2 uA) stays
-*   0.70 V at ss, 1.08 V, 0 C (<= 0.75 V); a copy stays saturated up to V_O = 0.6 V there.
+*   0.70 V at ss, 1.08 V, 0 C (<= 0.75 V).
+* - Headroom: a copy is saturated while its ramp times, from 0 to V_T plus the overshoot
+*   (least V_SD 613 mV at slow, 2 uA; 778 mV tt). Through its hold third the ramp keeps
+*   charging, to 849 mV at slow (V_SD 231 mV), so the copy nears triode and kicks the
+*   shared gate IIN, and 0.88 mV of the kick is left at the next crossing (0.25 mV tt).
+*   The inl and supply figures include it; a ramp clamp would have to leak nothing into a
+*   ramp at 20 nA. Figures from benches/stage.sp.
 * - L = 12 um: output resistance ~ 70 V / I (0.3 % current change for a 0.24 V supply step
-*   at the same ramp voltage), no cascode so the whole supply minus V_DSsat is ramp swing.
+*   at the same ramp voltage), no cascode, so a ramp can time up to VDD - V_DSsat.
 * The diode node carries 4 x 72 um2 of gate; with the 2 pF of the sensing path its time
 * constant is a few us at 20 nA, well inside the settling time that the benches give
 * with EN low.

@@ -9,6 +9,7 @@ too few whole periods, a step coarser than the bench promised.
     INL         max |f_k - (f_1 + (I_k - I_1) (f_n - f_1) / (I_n - I_1))| / f_n, end-point fit
     code error  |code_w - f T_window| for each window w
     full scale  f(I_FS) x WINDOW_CYCLES / 32768 Hz, the code of the product's window
+    start-up    (second CLK rise after an EN rise - that EN rise) / settled period
 """
 
 import math
@@ -256,3 +257,99 @@ def shift_pct(values, nominal_key):
     if not nominal > 0.0:
         raise MeasureError("the nominal value is not positive")
     return 100.0 * (max(values.values()) - min(values.values())) / nominal
+
+
+def parked_span(t, en):
+    """(start, end) from half-way to 90 % of the time before EN first rises through mid-swing."""
+    if len(t) != len(en) or len(t) < 2:
+        raise MeasureError("time and EN lists differ in length or are too short")
+    low, high = min(en), max(en)
+    if not high - low > 0.0:
+        raise MeasureError("EN never moves")
+    level = 0.5 * (low + high)
+    if en[0] >= level:
+        raise MeasureError("EN starts high: the waveform has no parked span")
+    rises = crossings(t, en, level, "rise")
+    if not rises:
+        raise MeasureError("EN never rises")
+    return t[0] + 0.5 * (rises[0] - t[0]), t[0] + 0.9 * (rises[0] - t[0])
+
+
+RELEASE = "release"      # a pulse phase: just after a CLK fall, not a share of the period
+
+
+def check_step(t, max_step):
+    """The waveform's largest time step must not exceed the bench's bound."""
+    if len(t) < 2:
+        raise MeasureError("a waveform needs at least two points")
+    widest = max(t[k] - t[k - 1] for k in range(1, len(t)))
+    if widest > max_step * (1.0 + STEP_SLACK):
+        raise MeasureError(f"time step {widest:.3e} s exceeds the bound {max_step:.3e} s")
+
+
+def first_period_ratios(t, clk, en, done, pulses, release_max, settle_edges=6):
+    """First-period ratios of a start-up sequence: a long park, then EN-low pulses.
+
+    pulses lists the (width in s, phase) of every EN-low pulse in order; a phase is a
+    share of the period after the last CLK rise, or RELEASE for a pulse that starts
+    within release_max after a CLK fall. The settled period is the mean over CLK rises
+    2 to settle_edges after the first EN rise; each pulse must start after exactly the
+    second CLK rise of the previous restart (the settle_edges-th for the first one).
+    Every restart needs two CLK rises before the next pulse, and DONE must rise after
+    the last of them. Returns (period, ratios), the long park's ratio first.
+    """
+    if not len(t) == len(clk) == len(en) == len(done):
+        raise MeasureError("time, CLK, EN and DONE differ in length")
+    swing = max(clk) - min(clk)
+    if not swing > 0.0 or not max(en) - min(en) > 0.0:
+        raise MeasureError("CLK or EN never moves")
+    clk_level = 0.5 * (max(clk) + min(clk))
+    en_level = 0.5 * (max(en) + min(en))
+    rises = crossings(t, clk, clk_level, "rise")
+    falls = crossings(t, clk, clk_level, "fall")
+    starts = crossings(t, en, en_level, "rise")
+    stops = crossings(t, en, en_level, "fall")
+    finish = crossings(t, done, 0.5 * (max(done) + min(done)), "rise") if max(done) > min(done) else []
+    if len(stops) != len(pulses) or len(starts) != len(pulses) + 1:
+        raise MeasureError(f"EN rises {len(starts)} and falls {len(stops)} times, "
+                           f"not {len(pulses) + 1} and {len(pulses)} (the transient ends at {t[-1]:.4e} s)")
+    for k, stop in enumerate(stops):
+        if not starts[k] < stop < starts[k + 1]:
+            raise MeasureError(f"EN pulse {k + 1} is out of order with its restarts")
+    if len(finish) != 1 or not starts[-1] < finish[0] <= t[-1]:
+        raise MeasureError(f"DONE does not rise once after the last restart: the sequence did not "
+                           f"finish (the transient ends at {t[-1]:.4e} s)")
+
+    def rises_between(a, b):
+        return [edge for edge in rises if a < edge < b]
+
+    ends = stops + [finish[0]]
+    settle = rises_between(starts[0], ends[0])
+    if len(settle) < settle_edges:
+        raise MeasureError(f"{len(settle)} CLK rises after the first enable, fewer than {settle_edges}")
+    period = (settle[settle_edges - 1] - settle[1]) / (settle_edges - 2)
+    ratios = []
+    for k, start in enumerate(starts):
+        edges = rises_between(start, ends[k])
+        if len(edges) < 2:
+            raise MeasureError(f"case {k}: {len(edges)} CLK rises between its restart at "
+                               f"{start:.4e} s and the next pulse or the end")
+        ratios.append((edges[1] - start) / period)
+        if k == 0:
+            continue
+        width, phase = pulses[k - 1]
+        stop = stops[k - 1]
+        before = rises_between(starts[k - 1], stop)
+        wanted = settle_edges if k == 1 else 2
+        if len(before) != wanted:
+            raise MeasureError(f"pulse {k} follows CLK rise {len(before)} of its restart, not {wanted}")
+        if abs((start - stop) - width) > 0.1 * width + 0.2e-9:
+            raise MeasureError(f"pulse {k} lasts {start - stop:.4e} s, not {width:.4e} s")
+        if phase == RELEASE:
+            fall = [edge for edge in falls if before[-1] < edge < stop]
+            if len(fall) != 1 or not 0.0 < stop - fall[0] <= release_max:
+                raise MeasureError(f"pulse {k} does not start just after a CLK fall")
+        elif abs((stop - before[-1]) / period - phase) > 0.02:
+            raise MeasureError(f"pulse {k} starts {(stop - before[-1]) / period:.3f} of a period "
+                               f"after a CLK rise, not {phase:.3f}")
+    return period, ratios

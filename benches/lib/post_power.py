@@ -1,8 +1,9 @@
-"""Post script of the power bench: supply current less the input current, whole periods.
+"""Post script of the power bench: supply current less the input current, running and parked.
 
-Reads power.dat (time, v(clk), i(vdd), i(vmeas)) from the run folder. Averages from the
-5th to the 25th rising CLK edge. Prints idd_ua, the IP's supply current excluding the
-input current, and f_mhz.
+Reads power.dat (time, v(clk), v(en), i(vdd), i(vmeas)) from the run folder. Running: the
+average from the 5th to the 25th rising CLK edge. Parked: the average from half-way to
+90 % of the time before EN first rises. Prints idd_ua and idd_parked_ua, the IP's supply
+current excluding the input current, and f_mhz.
 """
 
 import os
@@ -19,16 +20,20 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     ((_, max_step, name),) = ifcmeas.read_points(os.path.join(folder, "run.log"), "power_point", 1)
     t, values = ifcmeas.read_wrdata(os.path.join(folder, name))
-    if len(values) != 3:
-        raise ifcmeas.MeasureError(f"{name}: {len(values)} vectors, not clk, i(vdd), i(vmeas)")
-    clk, i_vdd, i_in = values
+    if len(values) != 4:
+        raise ifcmeas.MeasureError(f"{name}: {len(values)} vectors, not clk, en, i(vdd), i(vmeas)")
+    clk, en, i_vdd, i_in = values
     f_hz = ifcmeas.clock_frequency(os.path.join(folder, name), max_step, SKIP_EDGES, PERIODS)
     level = 0.5 * (min(clk) + max(clk))
     edges = ifcmeas.crossings(t, clk, level, "rise")[SKIP_EDGES:SKIP_EDGES + PERIODS + 1]
     supply = -ifcmeas.mean_over(t, i_vdd, edges[0], edges[-1])   # a source delivering reads negative
     sensed = ifcmeas.mean_over(t, i_in, edges[0], edges[-1])
+    park_start, park_end = ifcmeas.parked_span(t, en)
+    parked = (-ifcmeas.mean_over(t, i_vdd, park_start, park_end)
+              - ifcmeas.mean_over(t, i_in, park_start, park_end))
     print(f"f_mhz = {f_hz / 1e6:.6g}")
     print(f"idd_ua = {(supply - sensed) * 1e6:.4g}")
+    print(f"idd_parked_ua = {parked * 1e6:.4g}")
 
 
 if __name__ == "__main__":

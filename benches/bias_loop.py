@@ -1,0 +1,100 @@
+"""Loop-gain bench (command): the reference's loop broken at one gate of the simulated netlist.
+
+signoff runs this once for each corner, from the project's root, with SIGNOFF_HEADER,
+SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR. The ifc_bias subcircuit of that netlist
+is broken at the gate of its PMOS copy on PL (benches/lib/loopgain.py), the whole converter
+is placed around it with EN low and 20 nA in, and an .ac sweep from 1 Hz to 10 GHz gives
+the loop gain v(PL) / v(gate). Prints peak_gain_db (the largest |loop gain| over the
+sweep), peak_freq_hz, dc_gain_db (at 1 Hz), pl_vsg_v (VDD - PL at the operating point)
+and the broken device. Exits non-zero when ngspice fails, the reference has not started,
+or a file is missing.
+"""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import ifcmeas  # noqa: E402
+import loopgain  # noqa: E402
+
+ROOT = os.getcwd()
+LEVELS = ["spice/ifc_core.spice", "spice/goolic.spice"]
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+MIN_VSG = 0.3            # V: below this the reference sits in its zero-current state
+
+BODY = """\
+vdd vdd 0 {vdd}
+isense iin 0 20n
+rsense iin 0 500meg
+csense iin 0 2p
+ven en 0 0
+xdut vdd 0 iin en clk goolic
+cwire clk 0 50f
+.control
+op
+let pl_vsg = v(vdd) - v(xdut.pl)
+echo "loop_op $&pl_vsg"
+ac dec 50 1 10g
+let gain = mag(v(xdut.pl) / v(xdut.xbias.%(gate)s))
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat gain
+.endc
+.end
+"""
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    pdk = os.environ["PDK_ROOT"]
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist, device = loopgain.break_gate(handle.read(), "ifc_bias", "PL")
+    work = os.path.join(folder, "loop")
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "cells.spice"), "w") as handle:
+        handle.write(netlist)
+    lines = [f"GOOLIC bias_loop, ifc_bias broken at the gate of {device}", header,
+             ".include cells.spice"]
+    lines += [f".include {os.path.join(ROOT, level)}" for level in LEVELS]
+    lines.append(BODY % {"gate": loopgain.GATE})
+    with open(os.path.join(work, "run.sp"), "w") as handle:
+        handle.write("\n".join(lines))
+    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset numdgt=10\n")
+        for model in OSDI:
+            handle.write(f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{model}\n")
+
+    with open(os.path.join(work, "run.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
+                              stderr=subprocess.STDOUT, timeout=600, check=False)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed (exit {done.returncode}); see {work}/run.log")
+    with open(os.path.join(work, "run.log")) as handle:
+        log = handle.read().splitlines()
+    errors = [line for line in log if line.lower().startswith("error")]
+    if errors:
+        raise RuntimeError(f"ngspice: {errors[0]}; see {work}/run.log")
+    op = [line.split() for line in log if line.startswith("loop_op ")]
+    if len(op) != 1 or len(op[0]) != 2:
+        raise RuntimeError(f"no operating point line in {work}/run.log")
+    vsg = float(op[0][1])
+    if not vsg > MIN_VSG:
+        raise RuntimeError(f"the reference has not started: VDD - PL = {vsg:.3f} V")
+    freqs, (mags,) = ifcmeas.read_wrdata(os.path.join(work, "loop.dat"))
+    peak_db, peak_hz, dc_db = loopgain.peak_gain_db(freqs, mags)
+    print(f"broken at {device}")
+    print(f"pl_vsg_v = {vsg:.4g}")
+    print(f"dc_gain_db = {dc_db:.4g}")
+    print(f"peak_freq_hz = {peak_hz:.4g}")
+    print(f"peak_gain_db = {peak_db:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as err:
+        print(f"bias_loop: {err}", file=sys.stderr)
+        sys.exit(1)

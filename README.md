@@ -41,7 +41,7 @@ integration, not by RC delay.
 | `spice/ifc_outbuf.spice` | EN-gated output buffer for 50 fF and the counter's clock pin |
 | `spice/goolic.spice` | analog top: core, reference and buffer |
 | `rtl/goolic_counter.sv` | 96-cycle window, two-flop synchronisers, 16-bit Gray-coded saturating counter, EN-qualified VALID |
-| `benches/` | ngspice decks, one for each row; `benches/lib/` the measurement code (frequency, INL, code error, full-scale code) |
+| `benches/` | ngspice decks and command benches, one for each row, and the startup bench's EN sequence (`startup_enable.sv`); `benches/lib/` the measurement code (frequency, INL, code error, full-scale code, first-period ratio, loop gain) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review (`design_review.rst`) and design notes (`notes/`) |
 
@@ -50,8 +50,10 @@ integration, not by RC delay.
 Every figure below is from the schematic (all analog blocks as transistors, estimated
 wire loads; no block is drawn yet), made by one whole `signoff run signoff/goolic.toml`
 through `.ci/run` on a clean clone on 2026-12-25 (verdict SIGNOFF OPEN, 10 of 15 rows
-met, the other five not built yet; wall time 2,196 s on 8 cores). Unmet rows and parts
-not built yet are in `signoff/pending`.
+met, the other five not built yet; wall time 2,196 s on 8 cores), except the rows marked
+*: their benches were changed after that run, and their figures come from `signoff sim
+signoff/goolic.toml BENCH --corner C` of each bench alone on 2026-12-25 (no whole run
+since). Unmet rows and parts not built yet are in `signoff/pending`.
 
 | row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) | bench |
 |---|---|---|---|---|---|
@@ -60,23 +62,33 @@ not built yet are in `signoff/pending`.
 | S2 INL at 1.0 V | <= 2 %FS | 0.69 % | 0.61 % | 0.87 % | inl at vdd = 1.0 |
 | R2 frequency at 200 nA over 1.08-1.32 V | <= 3 % | 0.60 % | 0.21 % | 0.98 % | supply |
 | R3 mismatch, 40 fixed seeds, 200 nA | all within +-10 %, all oscillate | | worst 2.76 %, all 40 oscillate | | mismatch |
-| R4 first period after enable, 20 nA | <= 1.5 periods | 1.334-1.340 | 1.334-1.339 | 1.332-1.334 | startup (10 cases) |
-| R5 supply current at 2 uA | <= 30 uA | 24.0 uA | | | power |
+| R4 first period after enable, 20 nA * | <= 1.5 periods | 1.252-1.340 | 1.249-1.339 | 1.260-1.335 | startup (29 cases) |
+| R5 supply current at 2 uA * | <= 30 uA | 24.04 uA (parked: 21.15 uA) | | | power |
 | full scale at 2 uA | 9-11 MHz | 10.02 MHz | 8.30 MHz | 12.16 MHz | convert |
 | conversion, code error of each of three windows | <= 1 count | 0.32-0.68 | 0.34-0.66 | 0.39-0.61 | convert |
 | full-scale code in the product's window | <= 59,999 | 29,345 | 24,313 | 35,613 | convert |
-| start-up of the reference and the ring | started | 1 (3 cases) | 1 (3 cases) | 1 (3 cases) | bias_start |
+| start-up of the reference and the ring * | started | 1 (5 cases) | 1 (5 cases) | 1 (5 cases) | bias_start |
+| stability of the reference, largest loop gain * | <= -6 dB | -9.45 dB | -9.60 dB | -9.31 dB | bias_loop |
 | R6 model against transistors | <= 2 % | not built yet | | | model |
 | R7 counter bench, reset test, slack at 50 MHz | pass | not built yet (an Icarus smoke test passes in `make test`) | | | counter_* |
 
-The bias_start bench runs a 10 us supply ramp, a 0 A to 200 nA step and a 2 uA start
-with the three ramps in phase; its 1 ms supply ramp is left out (the transient stalls)
-and stands in `signoff/pending`. Design figures of the stage at tt (`make sim
-BENCH=stage`, `make sim BENCH=noise`; benches with no row, which the whole run does
-not simulate): loop delay t_d 5.4 ns, of which R_comp C (2.8 ns) is bought back; trip
-overshoot 31 mV at 2 uA; threshold V_T 391 mV; hysteresis at the sense gate 57 mV,
-against 0.50 mV rms of noise referred to the sense gate (an estimate from .noise at the
-trip point).
+The startup bench times a long park and 28 EN-low pulses (2 ns to 5 us, four ring
+phases each) from the ring's own CLK edges. The lowest ratios come from pulses of
+2-10 ns at 5T/6, which leave RAMP1 partly charged (doc/notes/startup_short_park_ramp1.md).
+The bias_start bench runs supply ramps of 10 us (200 nA), 1 ms (20 nA) and 1 us (2 uA)
+with EN high, a 0 A to 200 nA step and a 2 uA start from the in-phase state with the park
+memory clear; every period lies within 0.2 % of its EN-started one. That in-phase start
+breaks up even with the set decode disabled, so no bench covers the decode
+(doc/notes/bias_start_inphase_decode.md). The bias_loop bench breaks the reference's loop
+at one gate of the simulated netlist; the largest loop gain is the DC one at every
+corner, 0.4-0.7 dB short of the -10 dB design target. Design figures of the stage at tt
+(`make sim BENCH=stage`, `make sim BENCH=noise`; benches with no row, which the whole
+run does not simulate): loop delay t_d 5.4 ns, of which R_comp C (2.8 ns) is bought
+back; trip overshoot 31 mV at 2 uA; threshold V_T 391 mV; hysteresis at the sense gate
+57 mV, against 0.50 mV rms of noise referred to the sense gate (an estimate from .noise
+at the trip point). A mirror copy keeps at least 778 mV of V_SD while its ramp times
+(613 mV at slow), and 0.25 mV (0.88 mV at slow) of the kick that it gives IIN in its hold
+is left at the next crossing.
 
 ## Commands
 
