@@ -20,7 +20,7 @@ BENCH      ?= inl
 CORNER     ?= tt
 TOPCELL    ?= ifc_core
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VVP        := build/rtl/goolic_counter.vvp
+VVP        := build/rtl/goolic_counter.vvp build/rtl/startup_enable.vvp
 GDS        := build/gds/ifc_core.gds
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -34,8 +34,13 @@ layout: $(GDS)
 
 layout-png: doc/ifc_core_layout.png
 
-# The counter as the whole-circuit benches run it, through ngspice's d_cosim (Icarus).
-$(VVP): rtl/goolic_counter.sv
+# The counter as the whole-circuit benches run it, through ngspice's d_cosim (Icarus),
+# and the startup bench's EN sequence.
+build/rtl/goolic_counter.vvp: rtl/goolic_counter.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+build/rtl/startup_enable.vvp: benches/startup_enable.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 

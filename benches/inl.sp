@@ -4,7 +4,6 @@ GOOLIC inl: frequency at seven log-spaced currents, 20 nA to 2 uA, INL after an 
 * written for the post script (benches/lib/post_inl.py), which averages at least 20 whole
 * periods after the first two edges and fits the end points.
 * Time step bounded by the ramp slope: max step = C x 2 mV / I, C = 140 fF.
-.include $ROOT/spice/ifc_core.spice
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -271,11 +271,11 @@ def draw_mirror():
 
 STAGE_PMOS = [
     ("XLU", 2, 2, "VDD", "PL", "NB"),
-    ("XPF", 0.25, 0.35, "VDD", "PF", "PF"),
+    ("XPF", 0.2, 0.35, "VDD", "PF", "PF"),
     ("XCPF", 2, 8, "VDD", "PF", "VDD"),
     ("XLA1", 0.5, 0.25, "VDD", "PF", "X"),
     ("XLA2", 0.5, 0.25, "VDD", "PF", "X"),
-    ("XIP", 0.6, 0.13, "Y", "X", "VDD"),
+    ("XIP", 0.45, 0.13, "Y", "X", "VDD"),
     ("XSW", 0.5, 0.13, "X", "Y", "XS"),
     ("XLB1", 0.5, 0.25, "VDD", "PF", "XS"),
     ("XLB2", 0.5, 0.25, "VDD", "PF", "XS"),
@@ -289,22 +289,22 @@ STAGE_NMOS = [
     ("XNB", 0.5, 4, "VSS", "NB", "NB"),
     ("XNC", 0.5, 4, "VSS", "NB", "PF"),
     ("XIN", 0.15, 0.13, "Y", "X", "VSS"),
-    ("XMS", 2, 0.5, "X", "IN", "VSS"),
+    ("XMS", 3, 0.5, "X", "IN", "VSS"),
     ("GAP", 1.6, "IN"),
     ("XBN1", 0.3, 0.13, "VSS", "Y", "YN"),
     ("XBN2", 0.5, 0.13, "VSS", "YN", "YD"),
+    ("XMD", 1, 0.13, "RAMP", "Y", "VSS"),
     ("XPIN", 0.3, 0.13, "VSS", "PRE", "PRH"),
     ("XMKS", 1, 0.13, "VSS", "PRH", "KC"),
-    ("XMD", 1, 0.13, "RAMP", "Y", "VSS"),
     ("XMR", 0.5, 0.13, "VSS", "RST", "RAMP"),
     ("XMK", 0.3, 2, "KC", "RAMP", "RAMP"),
 ]
-STAGE_CAP = {"w": "10u", "l": "9.6u"}                # XC, RAMP over BP
-STAGE_RCOMP = {"w": "0.5u", "l": "7.6u", "b": "0"}   # XR, BP to VSS: five in series make its 38 um
+STAGE_CAP = {"w": "10u", "l": "9.0u"}                # XC, RAMP over BP
+STAGE_RCOMP = {"w": "0.5u", "l": "10.8u", "b": "0"}   # XR, BP to VSS: five in series make its 54 um
 STAGE_RCOMP_PIECES = 5
-STAGE_TRACKS = ["X", None, "XS", "PF", "PL", "NB", "PRH", "KC", "PRE", "RST", "Y", "YN", "YD",
+STAGE_TRACKS = ["X", None, "XS", "PF", "PL", "NB", "PRH", "KC", "PRE", "RST", "Y", "YD", "YN",
                 None, "RAMP", None, "IN"]
-STAGE_EXITS = ["RST", "PRE", "PL", "YD", "Y"]
+STAGE_EXITS = ["RST", "PRE", "PL", "YD"]
 
 
 def draw_stage():
@@ -457,7 +457,7 @@ def draw_core():
     strap = 1.6
     x_stages = strap + 1.0
     stage_x = [x_stages + k * sg["width"] for k in range(3)]
-    x_park, y_park = stage_x[1] + sg["exits"]["Y"] + 1.0 - pg["width"], 2.0    # mirrored, entries right
+    x_park, y_park = stage_x[1] + sg["exits"]["YD"] + 1.0 - pg["width"], 2.0    # mirrored, entries right
     width = max(stage_x[-1] + sg["width"], x_park + pg["width"]) + 1.0 + strap
     pin_y = {net: y_park + pg["top"] + 1.0 + PIN_PITCH * i for i, net in enumerate(PINS)}
     y_stages = pin_y[PINS[-1]] + 1.2
@@ -496,8 +496,6 @@ def draw_core():
     reach["VSS"].append(width - strap / 2)
     for k, x0 in enumerate(stage_x, start=1):
         for net, x in sg["exits"].items():
-            if net == "Y":
-                continue
             target = {"PL": "PL", "YD": f"YD{k}"}.get(net) or STAGE_TIES[k][net]
             rect(top, "Metal4", x0 + x - 0.1, pin_y[target] - 0.1, x0 + x + 0.1, y_stages + 0.1)
             via(top, "Metal3", "Metal4", x0 + x, pin_y[target])
@@ -544,8 +542,8 @@ def draw_core():
     port(top, "Metal4", "EN", x - 0.1, 0, x + 0.1, y_park + 0.5)
     x = min(reach["PL"])
     port(top, "Metal3", "PL", x - 0.3, pin_y["PL"] - 0.15, x + 0.7, pin_y["PL"] + 0.15)
-    x = stage_x[1] + sg["exits"]["Y"]
-    port(top, "Metal4", "Y2", x - 0.1, y_stages, x + 0.1, y_stages + 0.5)
+    x = stage_x[1] + sg["exits"]["YD"]
+    port(top, "Metal3", "YD2", x - 0.3, pin_y["YD2"] - 0.15, x + 0.3, pin_y["YD2"] + 0.15)
     return top, width, height, lengths
 
 

@@ -1,4 +1,4 @@
-.subckt ifc_core VDD VSS IIN EN PL Y2
+.subckt ifc_core VDD VSS IIN EN PL YD2
 * RING
 xmir VDD IIN RAMP1 RAMP2 RAMP3 ifc_mirror
 xs1 VDD VSS RAMP3 RAMP1 X1 Y1 YD1 PL PARK VDD   ifc_stage

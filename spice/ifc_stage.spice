@@ -3,24 +3,24 @@
 XLU  NB PL VDD VDD sg13_lv_pmos w=2u l=2u        ; PL unit, 1 uA at tt
 XNB  NB NB VSS VSS sg13_lv_nmos w=0.5u l=4u      ; long L: the turnaround matches within 1 %
 XNC  PF NB VSS VSS sg13_lv_nmos w=0.5u l=4u      ; 1 uA into PF
-XPF  PF PF VDD VDD sg13_lv_pmos w=0.25u l=0.35u  ; sets each load unit near 2 uA; longer than the loads for matching
+XPF  PF PF VDD VDD sg13_lv_pmos w=0.2u l=0.35u   ; sets each load unit near 2.5 uA; longer than the loads for matching
 XCPF VDD PF VDD VDD sg13_lv_pmos w=2u l=8u       ; 180 fF of gate on PF
 * A trip swings X by a full supply through the loads' Cgd. Without XCPF that kick moves PF,
 * and so I_L, while X is still falling: 21 mV of overshoot at 2 uA against 15 mV with it.
 
 * SENSE AND LOADS
-XMS  X IN VSS VSS sg13_lv_nmos w=2u l=0.5u       ; V_T = V_GS at 10 uA, 400 mV at tt; L for low DIBL; 8 fF of gate on the ramp
-XLA1 X PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u    ; always on, 2 uA each: holds X up, releases it
+XMS  X IN VSS VSS sg13_lv_nmos w=3u l=0.5u       ; V_T = V_GS at 12 uA; L for low DIBL; 12 fF of gate on the ramp
+XLA1 X PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u    ; always on, 2.5 uA each: holds X up, releases it
 XLA2 X PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u
-XLB1 XS PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u   ; switched, 2 uA each
+XLB1 XS PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u   ; switched, 2.5 uA each
 XLB2 XS PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u
 XLB3 XS PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u
-XSW  X Y XS VDD sg13_lv_pmos w=0.5u l=0.13u      ; opens as Y rises: I_L 10 -> 4 uA, 60 mV of hysteresis
+XSW  X Y XS VDD sg13_lv_pmos w=0.5u l=0.13u      ; opens as Y rises: I_L 12.5 -> 5 uA
 * The loads are short so that their channel charge, which X must carry as they leave
 * triode just before the trip, stays small: 1u/0.5u units gave 19 mV of overshoot at 2 uA.
 
 * INVERTER AND DISCHARGE
-XIP  Y X VDD VDD sg13_lv_pmos w=0.6u l=0.13u     ; strong pull-up: Y rises as soon as X folds
+XIP  Y X VDD VDD sg13_lv_pmos w=0.45u l=0.13u    ; strong pull-up: Y rises as soon as X folds
 XIN  Y X VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMD  RAMP Y VSS VSS sg13_lv_nmos w=1u l=0.13u    ; ~0.3 mA: empties C in ~0.3 ns; l=0.13u leaks less than 0.3u (halo)
 
@@ -41,8 +41,8 @@ XMK  RAMP RAMP KC VSS sg13_lv_nmos w=0.3u l=2u   ; clamp: RAMP parks at 0.55-0.6
 * so the preset pulls into the clamp instead.
 
 * INTEGRATING CAPACITOR
-XC   RAMP BP cap_cmim w=10u l=9.6u               ; 144 fF: 10 MHz at 2 uA, tt, with the sense gate and wiring
-XR   BP VSS VSS rppd w=0.5u l=38u                ; R_comp, R C ~2.5 ns: see below
+XC   RAMP BP cap_cmim w=10u l=9u                 ; 135 fF: 10 MHz at 2 uA, tt, with the sense gate and the drawn wiring
+XR   BP VSS VSS rppd w=0.5u l=54u                ; R_comp, 28 kohm, R C ~3.8 ns: see below
 * R_comp C buys back the constant loop delay and about 0.6 of the trip overshoot's delay at
 * full scale, which cancels most of the overshoot's sqrt(I) error; 5 R C stays well inside
 * the hold third at the fast corner's full scale.
