@@ -10,9 +10,10 @@ GOOLIC bias_start: start-up of the sense-load reference and of the ring with EN 
 *               200 nA
 *   ramp_2u     VDD 0 -> vdd in 1 us, EN high, 2 uA (the park memory starts set)
 *   inphase_2u  steady supply, EN high, 2 uA, from the in-phase state with the park
-*               memory clear (the .ic below). It falls into the normal sequence within a
-*               cycle even with the set decode broken, so it does not cover the decode
-*               (doc/notes/bias_start_inphase_decode.md)
+*               memory clear (the .ic below). The ring would fall into its normal
+*               sequence within a cycle even without the set decode
+*               (doc/notes/bias_start_inphase_decode.md), so this case also asks that
+*               the decode set the memory (QN below mid-supply before the window)
 * Each start-up case prints
 *   started         1 when the reference current I_UNIT, averaged over each half of the
 *                   measured window, is within 1 % of the 200 nA reference's and moved
@@ -86,7 +87,7 @@ xunit ounit pg pv pv sg13_lv_pmos w=2u l=2u
 vunit ounit 0 0.4
 
 .control
-save v(clk) v(vdd) v(xdut.pl)
+save v(clk) v(vdd) v(xdut.pl) v(xdut.xcore.qn)
 * Per case: tmeas (start of the measured window), nmid and nend (the CLK rises after
 * tmeas that end each half of the window, which starts at the first), tmax, and for a
 * reference tstop. A start-up case stops at tmeas + 1.3 nend times its reference's period.
@@ -228,6 +229,14 @@ foreach k 1 2 3 4 5 6 7 8
   meas tran tm when v(clk)=$&vh rise=$nmid td=$tmeas
   meas tran tb when v(clk)=$&vh rise=$nend td=$tmeas
   let tper = (tb - ta) / ($nend - 1)
+  set decoded = 1
+  if $k = 8
+    let qn_min = 10
+    meas tran qn_min min v(xdut.xcore.qn) from=0 to=$tmeas
+    let decode_set = qn_min < vh
+    print qn_min decode_set
+    set decoded = "$&decode_set"
+  end
   let vsg = v(vdd) - v(xdut.pl)
   let vsg_a = 0
   let vsg_b = 0
@@ -278,7 +287,7 @@ foreach k 1 2 3 4 5 6 7 8
     let iref_dev = abs(i_b - $iref0) / $iref0
     let iref_drift = abs(i_b - i_a) / (i_b + 1e-15)
     let started = 0
-    if reached & (ta > 0) & (tb > ta) & (abs(period_dev_pct) < 5) & (iref_dev < 0.01) & (iref_drift < 0.005)
+    if reached & (ta > 0) & (tb > ta) & (abs(period_dev_pct) < 5) & (iref_dev < 0.01) & (iref_drift < 0.005) & $decoded
       let started = 1
     end
     let i_ref_ua = i_b * 1e6

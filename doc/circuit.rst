@@ -58,6 +58,13 @@ is 6u/12u and every unit is its own instance, so no two units share a mismatch d
 The diode node carries four units of gate. With the sensing path's 2 pF its time constant
 is a few microseconds at 20 nA, well inside the settling time with EN low.
 
+A copy must stay saturated while its ramp times, from 0 to V_T plus the overshoot. Through
+the hold third the ramp keeps charging, so at slow and 2 uA the copy nears triode and
+kicks the shared gate IIN. What is left of the kick at the next crossing lies inside the
+inl and supply figures, and the stage bench reports both the least V_SD while the ramp
+times and IIN's excursion at the next crossing. A ramp clamp that kept the copies
+saturated would have to leak nothing into a ramp at 20 nA.
+
 Integrating stage
 -----------------
 

@@ -273,13 +273,13 @@ STAGE_PMOS = [
     ("XLU", 2, 2, "VDD", "PL", "NB"),
     ("XPF", 0.2, 0.35, "VDD", "PF", "PF"),
     ("XCPF", 2, 8, "VDD", "PF", "VDD"),
-    ("XLA1", 0.5, 0.25, "VDD", "PF", "X"),
-    ("XLA2", 0.5, 0.25, "VDD", "PF", "X"),
+    ("XLA", 0.5, 0.25, "VDD", "PF", "X"),
     ("XIP", 0.45, 0.13, "Y", "X", "VDD"),
     ("XSW", 0.5, 0.13, "X", "Y", "XS"),
     ("XLB1", 0.5, 0.25, "VDD", "PF", "XS"),
     ("XLB2", 0.5, 0.25, "VDD", "PF", "XS"),
     ("XLB3", 0.5, 0.25, "VDD", "PF", "XS"),
+    ("XLB4", 0.5, 0.25, "VDD", "PF", "XS"),
     ("XBP1", 0.3, 0.13, "VDD", "Y", "YN"),
     ("XBP2", 1, 0.13, "VDD", "YN", "YD"),
     ("XPIP", 0.3, 0.13, "VDD", "PRE", "PRH"),
@@ -300,7 +300,7 @@ STAGE_NMOS = [
     ("XMK", 0.3, 2, "KC", "RAMP", "RAMP"),
 ]
 STAGE_CAP = {"w": "10u", "l": "9.0u"}                # XC, RAMP over BP
-STAGE_RCOMP = {"w": "0.5u", "l": "10.8u", "b": "0"}   # XR, BP to VSS: five in series make its 54 um
+STAGE_RCOMP = {"w": "0.5u", "l": "14u", "b": "0"}   # XR, BP to VSS: five in series make its 70 um
 STAGE_RCOMP_PIECES = 5
 STAGE_TRACKS = ["X", None, "XS", "PF", "PL", "NB", "PRH", "KC", "PRE", "RST", "Y", "YD", "YN",
                 None, "RAMP", None, "IN"]

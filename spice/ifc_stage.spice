@@ -10,12 +10,12 @@ XCPF VDD PF VDD VDD sg13_lv_pmos w=2u l=8u       ; 180 fF of gate on PF
 
 * SENSE AND LOADS
 XMS  X IN VSS VSS sg13_lv_nmos w=3u l=0.5u       ; V_T = V_GS at 12 uA; L for low DIBL; 12 fF of gate on the ramp
-XLA1 X PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u    ; always on, 2.5 uA each: holds X up, releases it
-XLA2 X PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u
+XLA  X PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u    ; always on, 2.5 uA: holds X up, releases it
 XLB1 XS PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u   ; switched, 2.5 uA each
 XLB2 XS PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u
 XLB3 XS PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u
-XSW  X Y XS VDD sg13_lv_pmos w=0.5u l=0.13u      ; opens as Y rises: I_L 12.5 -> 5 uA
+XLB4 XS PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u
+XSW  X Y XS VDD sg13_lv_pmos w=0.5u l=0.13u      ; opens as Y rises: I_L 12.5 -> 2.5 uA
 * The loads are short so that their channel charge, which X must carry as they leave
 * triode just before the trip, stays small: 1u/0.5u units gave 19 mV of overshoot at 2 uA.
 
@@ -42,8 +42,9 @@ XMK  RAMP RAMP KC VSS sg13_lv_nmos w=0.3u l=2u   ; clamp: RAMP parks at 0.55-0.6
 
 * INTEGRATING CAPACITOR
 XC   RAMP BP cap_cmim w=10u l=9u                 ; 135 fF: 10 MHz at 2 uA, tt, with the sense gate and the drawn wiring
-XR   BP VSS VSS rppd w=0.5u l=54u                ; R_comp, 28 kohm, R C ~3.8 ns: see below
-* R_comp C buys back the constant loop delay and about 0.6 of the trip overshoot's delay at
-* full scale, which cancels most of the overshoot's sqrt(I) error; 5 R C stays well inside
-* the hold third at the fast corner's full scale.
+XR   BP VSS VSS rppd w=0.5u l=70u                ; R_comp, 36 kohm, R C ~4.9 ns: see below
+* R_comp C buys back the constant loop delay and part of the trip overshoot's delay at
+* full scale, which cancels most of the overshoot's sqrt(I) error. C must empty through
+* R_comp within the hold third: 5 R C is about 20 ns against 26 ns at the fast corner's
+* full scale.
 .ends ifc_stage
