@@ -117,9 +117,10 @@ ends at 1.33 T.
 Reference
 ---------
 
-ifc_bias is a beta multiplier in weak inversion on an rppd resistor, I = n U_T ln(16) / R,
+ifc_bias is a beta multiplier in weak inversion on an rppd resistor, I = n U_T ln(32) / R,
 about 1 uA a branch and 2 uA from the supply. PL is the gate of a 2u/2u PMOS unit whose
-source is at VDD.
+source is at VDD. The loop gain at DC is about 1 / (1 + ln K), so K = 32 units keep it
+below -10 dB at every corner (bias_loop bench); with K = 16 it was -9.3 to -9.6 dB.
 
 - The weak-inversion NMOS loses about 30 mV of threshold per volt of drain, even at
   L = 8 um, so an uncascoded 16-unit side moved I_REF by 7 % over 1.08-1.32 V. A cascode

@@ -274,7 +274,7 @@ STAGE_PMOS = [
     ("XPF", 0.2, 0.35, "VDD", "PF", "PF"),
     ("XCPF", 2, 8, "VDD", "PF", "VDD"),
     ("XLA", 0.5, 0.25, "VDD", "PF", "X"),
-    ("XIP", 0.45, 0.13, "Y", "X", "VDD"),
+    ("XIP", 0.35, 0.13, "Y", "X", "VDD"),
     ("XSW", 0.5, 0.13, "X", "Y", "XS"),
     ("XLB1", 0.5, 0.25, "VDD", "PF", "XS"),
     ("XLB2", 0.5, 0.25, "VDD", "PF", "XS"),
@@ -289,7 +289,7 @@ STAGE_NMOS = [
     ("XNB", 0.5, 4, "VSS", "NB", "NB"),
     ("XNC", 0.5, 4, "VSS", "NB", "PF"),
     ("XIN", 0.15, 0.13, "Y", "X", "VSS"),
-    ("XMS", 3, 0.5, "X", "IN", "VSS"),
+    ("XMS", 4, 0.5, "X", "IN", "VSS"),
     ("GAP", 1.6, "IN"),
     ("XBN1", 0.3, 0.13, "VSS", "Y", "YN"),
     ("XBN2", 0.5, 0.13, "VSS", "YN", "YD"),
@@ -299,7 +299,7 @@ STAGE_NMOS = [
     ("XMR", 0.5, 0.13, "VSS", "RST", "RAMP"),
     ("XMK", 0.3, 2, "KC", "RAMP", "RAMP"),
 ]
-STAGE_CAP = {"w": "10u", "l": "9.0u"}                # XC, RAMP over BP
+STAGE_CAP = {"w": "10u", "l": "9.8u"}                # XC, RAMP over BP
 STAGE_RCOMP = {"w": "0.5u", "l": "14u", "b": "0"}   # XR, BP to VSS: five in series make its 70 um
 STAGE_RCOMP_PIECES = 5
 STAGE_TRACKS = ["X", None, "XS", "PF", "PL", "NB", "PRH", "KC", "PRE", "RST", "Y", "YD", "YN",

@@ -9,7 +9,7 @@ XCPF VDD PF VDD VDD sg13_lv_pmos w=2u l=8u       ; 180 fF of gate on PF
 * and so I_L, while X is still falling: 21 mV of overshoot at 2 uA against 15 mV with it.
 
 * SENSE AND LOADS
-XMS  X IN VSS VSS sg13_lv_nmos w=3u l=0.5u       ; V_T = V_GS at 12 uA; L for low DIBL; 12 fF of gate on the ramp
+XMS  X IN VSS VSS sg13_lv_nmos w=4u l=0.5u       ; V_T = V_GS at 12.5 uA; L for low DIBL; 16 fF of gate on the ramp
 XLA  X PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u    ; always on, 2.5 uA: holds X up, releases it
 XLB1 XS PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u   ; switched, 2.5 uA each
 XLB2 XS PF VDD VDD sg13_lv_pmos w=0.5u l=0.25u
@@ -20,7 +20,7 @@ XSW  X Y XS VDD sg13_lv_pmos w=0.5u l=0.13u      ; opens as Y rises: I_L 12.5 ->
 * triode just before the trip, stays small: 1u/0.5u units gave 19 mV of overshoot at 2 uA.
 
 * INVERTER AND DISCHARGE
-XIP  Y X VDD VDD sg13_lv_pmos w=0.45u l=0.13u    ; strong pull-up: Y rises as soon as X folds
+XIP  Y X VDD VDD sg13_lv_pmos w=0.35u l=0.13u    ; strong pull-up: Y rises as soon as X folds
 XIN  Y X VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMD  RAMP Y VSS VSS sg13_lv_nmos w=1u l=0.13u    ; ~0.3 mA: empties C in ~0.3 ns; l=0.13u leaks less than 0.3u (halo)
 
@@ -41,7 +41,7 @@ XMK  RAMP RAMP KC VSS sg13_lv_nmos w=0.3u l=2u   ; clamp: RAMP parks at 0.55-0.6
 * so the preset pulls into the clamp instead.
 
 * INTEGRATING CAPACITOR
-XC   RAMP BP cap_cmim w=10u l=9u                 ; 135 fF: 10 MHz at 2 uA, tt, with the sense gate and the drawn wiring
+XC   RAMP BP cap_cmim w=10u l=9.8u                 ; 135 fF: 10 MHz at 2 uA, tt, with the sense gate and the drawn wiring
 XR   BP VSS VSS rppd w=0.5u l=70u                ; R_comp, 36 kohm, R C ~4.9 ns: see below
 * R_comp C buys back the constant loop delay and part of the trip overshoot's delay at
 * full scale, which cancels most of the overshoot's sqrt(I) error. C must empty through
