@@ -2,8 +2,10 @@
 #
 #   make convert IIN=200n   the main job: the whole converter at the typical corner,
 #                           one input current, prints frequency and codes
-#   make check              own tests, then `signoff run` whole on each configuration
-#   make test               own tests only (measurement code, counter smoke test)
+#   make check              own tests, then `signoff run` whole on every configuration at
+#                           once (logs in build/check/)
+#   make test               own tests only (measurement code, counter smoke test at the
+#                           product's window and at the convert bench's)
 #   make sim BENCH=inl CORNER=tt   one bench at one corner, while designing
 #   make rules              own checks of LU.b and wide-metal spacing on the drawn core
 #                           (GDS=build/gds/ifc_core.gds TOPCELL=ifc_core)
@@ -20,6 +22,8 @@ GDS        ?= build/gds/ifc_core.gds
 TOPCELL    ?= ifc_core
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP        := build/rtl/goolic_counter.vvp
+# The convert bench's short window, as its deck sets it.
+BENCH_WINDOW := $(shell sed -n 's/^\.param window=\([0-9][0-9]*\)$$/\1/p' benches/convert.sp)
 
 .PHONY: all rtl test check convert sim rules clean
 
@@ -27,7 +31,8 @@ all: rtl
 
 rtl: $(VVP)
 
-# The counter as the whole-circuit benches run it, through ngspice's d_cosim (Icarus).
+# The counter at the product's window. The convert bench compiles its own, with a short
+# window, into its run folder.
 $(VVP): rtl/goolic_counter.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
@@ -36,16 +41,32 @@ build/rtl/goolic_counter_smoke.vvp: rtl/goolic_counter.sv tb/goolic_counter_smok
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-test: build/rtl/goolic_counter_smoke.vvp
+build/rtl/goolic_counter_smoke_bench.vvp: rtl/goolic_counter.sv tb/goolic_counter_smoke_tb.sv benches/convert.sp
+	@mkdir -p $(dir $@)
+	@[ -n "$(BENCH_WINDOW)" ] || { echo "no '.param window=N' line in benches/convert.sp" >&2; exit 1; }
+	iverilog -g2012 -Pgoolic_counter_smoke_tb.W=$(BENCH_WINDOW) -o $@ rtl/goolic_counter.sv tb/goolic_counter_smoke_tb.sv
+
+test: build/rtl/goolic_counter_smoke.vvp build/rtl/goolic_counter_smoke_bench.vvp
 	$(PYTHON) -m pytest -q tests
 	vvp -n build/rtl/goolic_counter_smoke.vvp
+	vvp -n build/rtl/goolic_counter_smoke_bench.vvp
 
+# Every configuration at once, each with its own log; each log is printed as its run
+# ends, with its wall time, and the target fails if any run fails.
 check: rtl test
-	@set -o pipefail; status=0; \
+	@[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/" >&2; exit 1; }
+	@mkdir -p build/check; declare -A logs; \
 	for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	  log=build/check/$$(basename $$config .toml).log; \
+	  ( start=$$(date +%s); signoff run $$config > $$log 2>&1; status=$$?; \
+	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s, exit $$status" >> $$log; \
+	    exit $$status ) & \
+	  logs[$$!]=$$log; \
+	done; \
+	status=0; \
+	while [ $${#logs[@]} -gt 0 ]; do \
+	  wait -n -p done $${!logs[@]} || status=1; \
+	  echo "== $${logs[$$done]}"; cat $${logs[$$done]}; unset "logs[$$done]"; \
 	done; exit $$status
 
 convert: rtl

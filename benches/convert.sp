@@ -1,22 +1,24 @@
-GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three windows
+GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three short windows
 * The converter as transistors (spice/goolic.spice) drives its CLK load, the kit's buffer
 * cell sg13g2_buf_2 (the counter's clock pin, whose output clocks the counter) and 50 fF
-* of wiring. The counter, rtl/goolic_counter.sv compiled by Icarus into
-* build/rtl/goolic_counter.vvp, runs as itself in d_cosim between adc_bridge and
-* dac_bridge models with explicit 1 ps delays. Bench clock: 5 MHz from a voltage source
-* with 1 ns edges through 1 kohm, so a window is 96 cycles = 19.2 us and a window period
-* (window and gap) 104 cycles; its phase drifts against the ring's clock from window to
-* window. 5 MHz keeps the transient short while the converter's clock (8.3-12.2 MHz over
-* the corners at 2 uA) still runs above the bench clock, as the counter needs (its
-* clk_cco domain stops within two bench cycles of the window's close).
+* of wiring. The counter, rtl/goolic_counter.sv, runs as itself in d_cosim between
+* adc_bridge and dac_bridge models with explicit 1 ps delays. The deck compiles it with
+* Icarus into its run folder, with its window shortened to .param window bench-clock
+* cycles (the product's 96 stays the RTL default), and echoes the length it compiled
+* ("convert_window N") for the post script, which judges each code against that window.
+* Bench clock: 6 MHz from a voltage source with 1 ns edges through 1 kohm. A window of 17
+* cycles (2.83 us) holds about 28 CLK edges at tt, and a window period (window and gap)
+* of 25 cycles is not a whole number of CLK periods at any corner, so the windows meet
+* the ring at drifting phases. The counter needs its clock faster than the bench clock
+* (8.3-12.2 MHz over the corners at 2 uA).
 * Sequence: EN low (PARK) from the operating point with the input current flowing; EN
-* rises at 0.3 us; the counter's reset is released at 0.45 us; its first window opens at
-* 1.3 us and its reads come at 21.3, 42.1 and 62.9 us. The post script
-* (benches/lib/post_convert.py) reads convert.dat and prints code_err for each window,
-* fs_mhz (CLK averaged over its whole periods after the first ten) and fs_counts.
+* rises at 0.3 us; the counter's reset is released after 0.45 us, half a bench-clock
+* cycle before an edge, so the post script can tell which edge the counter starts on.
+* The post script (benches/lib/post_convert.py) reads convert.dat and prints code_err
+* for each window, fs_mhz (CLK averaged over its whole periods after the first ten) and
+* fs_counts (the product's window).
 * .param iin sets the input current and fref the bench clock, so the deck runs at another
-* current as it is; the counter needs its clock faster than the bench clock, so a low
-* current needs a lower fref.
+* current as it is (benches/convert_at.py scales fref with the current).
 * Time step: at most C x 2 mV / I (0.14 ns at 2 uA; at 0 A as at 20 nA). Without the
 * benches' tighter charge tolerance (chgtol) the whole circuit's transient stopped now
 * and then with "timestep too small" during a stage's trip (doc/notes/
@@ -24,15 +26,15 @@ GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three win
 * ngspice's usual truncation-error control for the analog part (with any XSPICE device
 * ngspice would otherwise lower trtol to 1, which only adds time points; the XSPICE
 * devices here are digital).
-* Cost: 63 us of transient at 2 uA, about 20-24 CPU minutes a corner (CI run, 2026-12-25).
 .include $ROOT/spice/ifc_core.spice
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param iin=2u
-.param fref=5meg
+.param fref=6meg
+.param window=17
 .param ten=0.3u
-.param trst=0.45u
+.param trst={(floor(0.45u*fref) + 1)/fref}
 
 vdd vdd 0 {vdd}
 * Sensing path: ideal sink || 500 Mohm || 2 pF.
@@ -67,8 +69,7 @@ aadc [clkref rstn clk_pin en] [d_clkref d_rstn d_clk d_en] adcb
 acnt [d_clkref d_rstn d_clk d_en]
 + [d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_valid] cnt
-.model cnt d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/goolic_counter.vvp"]
-+ delay=1p
+.model cnt d_cosim simulation="ivlng" sim_args=["counter.vvp"] delay=1p
 * Outputs as 0 / 1 V levels; an unknown bit reads 0.5 V and makes the code fractional.
 adac [d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_valid]
@@ -79,16 +80,20 @@ bcode code 0 v = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*
 + + 8192*v(c13) + 16384*v(c14) + 32768*v(c15)
 
 .csparam tmaxc={140f*2m/max(iin,20n)}
-* Three windows of 96 + 8 bench-clock cycles after the counter's reset, and two cycles of
-* its reset synchroniser: 63.2 us at 5 MHz.
-.csparam tstopc={trst + (3*(96+8) + 2)/fref}
+.csparam window_cycles={window}
+* Three windows and their gaps of 8 cycles after the counter's reset, and two cycles of
+* its reset synchroniser: 13.3 us at 6 MHz.
+.csparam tstopc={trst + (3*(window+8) + 2)/fref}
 .control
 set num_threads=1
+shell rm -f counter.vvp
+shell iverilog -g2012 -Pgoolic_counter.WINDOW_CYCLES=$&window_cycles -o counter.vvp $ROOT/rtl/goolic_counter.sv
+echo "convert_window $&window_cycles"
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(clkref) v(code) v(valid)
+save v(clk) v(clkref) v(rstn) v(code) v(valid)
 set xtrtol=7
 tran $&tmaxc $&tstopc 0 $&tmaxc
-wrdata convert.dat v(clk) v(clkref) v(code) v(valid)
+wrdata convert.dat v(clk) v(clkref) v(rstn) v(code) v(valid)
 .endc
 .end

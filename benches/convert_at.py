@@ -4,28 +4,40 @@
 
 Checks that the current is a plain SPICE number (20n, 2u, 1.5e-6, 0; an 'A' may follow)
 within 0 to 4 uA, then runs the convert bench (benches/convert.sp: transistors, the
-counter RTL in d_cosim, three windows) at the typical corner through `signoff sim`,
-then prints what the bench's post script measured: the clock frequency, each window's
-code and code error, and the code that the product's 32.768 kHz window gives
-(fs_counts). The rows that signoff prints beside it are judged at 2 uA; at another
-current they only inform (full_scale then reads "missed"). The bench clock is
-5 MHz, or half the expected converter clock below 2 uA (the counter needs its clock
-faster than the bench clock; half leaves room for the corners), so every current costs
-about the same simulated steps. Exits 2 on a malformed current, 1 when the simulation
-or its measurement fails (the post script printed no frequency).
+counter RTL in d_cosim, three short windows) at the typical corner through `signoff
+sim`, then prints what the bench's post script measured: the clock frequency, each
+window's code and code error, and the code that the product's 32.768 kHz window gives
+(fs_counts), and the CPU time that the run took. The rows that signoff prints beside it
+are judged at 2 uA; at another current they only inform (full_scale then reads
+"missed").
+
+The bench clock is 0.75 of the expected converter clock, counting the current that the
+sensing path's 500 Mohm adds, so the deck's windows of 17 bench-clock cycles hold about
+23 converter edges and its three windows with their gaps last about 105 converter
+periods at any current. The time step is bound to the ramp slope, so every current costs
+about the same (2-3 CPU seconds a period). At 0 A the bench clock of 2 uA is kept, and
+the ring makes no whole period in the run. Exits 2 on a malformed current, 1 when the
+simulation or its measurement fails.
 """
 
 import glob
+import os
 import re
+import resource
+import shutil
 import subprocess
 import sys
+import time
 
 SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)([fpnum]?)[aA]?$")
-I_MAX = 4e-6            # twice full scale: over-range is shown, the transient stays short
-F_REF_MAX = 5e6         # the bench's own bench clock
+I_MAX = 4e-6            # twice full scale: over-range is shown
+I_ZERO_REF = 2e-6       # the current whose bench clock 0 A borrows
 HZ_PER_AMP = 5e12       # about 10 MHz at 2 uA (the full_scale row)
-POST_LOG = "build/signoff/goolic.sim.convert/spec/convert/*/post.log"
+I_SENSE = 1.5e-9        # fed through the 500 Mohm of the sensing path (1.8 nA at 20 nA)
+REF_SHARE = 0.75        # bench clock over the expected converter clock
+OUT = "build/convert/iin_{amps:.6g}"      # one folder for each current
+MEASURED = ("fs_mhz = ", "no whole period in the run")
 
 
 def parse_current(text):
@@ -40,10 +52,10 @@ def parse_current(text):
 
 
 def bench_clock(amps):
-    """A bench clock half the expected converter clock, at most 5 MHz; 0 A keeps 5 MHz."""
-    if amps == 0.0:
-        return F_REF_MAX
-    return min(F_REF_MAX, HZ_PER_AMP * amps / 2.0)
+    """The bench clock for a current: REF_SHARE of the expected converter clock."""
+    if amps < 0.0:
+        raise ValueError("a negative current has no bench clock")
+    return REF_SHARE * HZ_PER_AMP * ((amps if amps > 0.0 else I_ZERO_REF) + I_SENSE)
 
 
 def main(argv):
@@ -55,11 +67,17 @@ def main(argv):
     except ValueError as err:
         print(f"convert: {err}", file=sys.stderr)
         return 2
+    out = OUT.format(amps=amps)
     command = ["signoff", "sim", "signoff/goolic.toml", "convert", "--corner", "tt",
-               "--at", f"iin={amps:.6g}", "--at", f"fref={bench_clock(amps):.6g}"]
+               "--at", f"iin={amps:.6g}", "--at", f"fref={bench_clock(amps):.6g}",
+               "--out", out]
     print(f"convert: {amps * 1e9:.4g} nA at the typical corner: {' '.join(command)}", flush=True)
+    shutil.rmtree(out, ignore_errors=True)      # no stale log can stand in for this run
+    start = time.monotonic()
     subprocess.run(command, check=False)
-    logs = glob.glob(POST_LOG)
+    wall = time.monotonic() - start
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    logs = glob.glob(os.path.join(out, "spec", "convert", "*", "post.log"))
     if len(logs) != 1:
         print(f"convert: {len(logs)} post logs of the convert bench, not one", file=sys.stderr)
         return 1
@@ -67,7 +85,9 @@ def main(argv):
         measured = handle.read()
     print(f"convert: measured ({logs[0]}):")
     print(measured, end="")
-    return 0 if "fs_mhz = " in measured else 1
+    print(f"convert: {(used.ru_utime + used.ru_stime) / 60.0:.2f} CPU minutes, "
+          f"{wall / 60.0:.2f} minutes of wall time")
+    return 0 if any(mark in measured for mark in MEASURED) else 1
 
 
 if __name__ == "__main__":

@@ -20,7 +20,9 @@
 // Count: the number of clk_cco rising edges inside the window (its two ends moved by
 // the same two-flop delay), i.e. f(clk_cco) x WINDOW_CYCLES / f(clk_ref) within one
 // count, as long as clk_cco runs faster than clk_ref (so the clk_cco domain has
-// stopped before the read and has left its clear before the next window).
+// stopped before the read and has left its clear before the next window). The read,
+// the clear and the gap are fixed in cycles after the window closes, so a shorter
+// window (a bench's override of WINDOW_CYCLES) keeps the same timing.
 //
 // valid: high from the read of a window whose whole span, from its first cycle to the
 // sample that is read, had EN high, until the next read; low otherwise, and low after
@@ -33,7 +35,9 @@
 // synchronised to its own clock. After reset every output is 0 (never X or Z), also
 // with clk_cco never toggling, and the sequencer begins with a clear, so the first
 // window starts from a cleared counter.
-module goolic_counter (
+module goolic_counter #(
+    parameter int unsigned WINDOW_CYCLES = 96  // the product's window; benches may shorten it
+) (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        clk_cco,
@@ -42,12 +46,15 @@ module goolic_counter (
     output logic        valid
 );
 
-  localparam int unsigned WINDOW_CYCLES = 96;
   localparam int unsigned GAP_CYCLES = 8;      // at least 8
   localparam int unsigned READ_AT = 4;         // read, cycles after the window closes
   localparam int unsigned CLEAR_AT = 5;        // clear, one cycle long, after the read
   localparam int unsigned PERIOD = WINDOW_CYCLES + GAP_CYCLES;
   localparam int unsigned PW = $clog2(PERIOD);
+
+  if (WINDOW_CYCLES < 1) begin : window_check
+    $error("goolic_counter: WINDOW_CYCLES must be at least 1");
+  end
 
   // ------------------------------------------------------------------------------
   // Bench-clock domain
@@ -121,8 +128,8 @@ module goolic_counter (
   function automatic logic [15:0] gray_to_bin(input logic [15:0] g);
     logic [15:0] b;
     b[15] = g[15];
-    for (int i = 14; i >= 0; i--) b[i] = b[i+1] ^ g[i];
-    return b;
+    for (int i = 14; i >= 0; i = i - 1) b[i] = b[i+1] ^ g[i];
+    gray_to_bin = b;
   endfunction
 
   logic [15:0] bin_rd;

@@ -1,31 +1,20 @@
 `timescale 1ns / 1ps
-// Smoke test of goolic_counter in Icarus (iverilog -g2012). Exits non-zero on any
-// failure. It times itself from the counter's own window and read strobes
-// (dut.win_q, dut.read_nx) and counts the clk_cco edges inside each window as the
-// reference. Cases, in order:
-//   reset with clk_cco never toggling (outputs 0, never X), a dead clock (code 0),
-//   10 MHz at 32.768 kHz (29296.875 expected), 100 kHz (292.97), a clock that stops
-//   mid-window (code = the edges it made) and restarts, EN low for 50 ns mid-window
-//   and in the window's first cycle (valid low), EN low over the window start (valid
-//   low), EN low in the gap only
-//   (valid high), an over-range 25 MHz clock (saturates at 65535, never wraps), then
-//   10 MHz again, a bench clock of 3 MHz with 10 MHz (320 expected) and of 5 MHz with
-//   8.3 MHz (the convert bench at its slow corner), and a reset in the middle of a window
-//   with the clock then dead.
-module goolic_counter_smoke_tb;
-
-  localparam int unsigned W = 96;   // WINDOW_CYCLES of the counter
+// Smoke test of goolic_counter in Icarus (iverilog -g2012).
+module goolic_counter_smoke_tb #(
+    parameter int unsigned W = 96   // WINDOW_CYCLES of the counter under test
+);
 
   logic clk_ref = 1'b0, rst_n = 1'b1, clk_cco = 1'b0, en = 1'b1;
   logic [15:0] count;
   logic valid;
 
-  goolic_counter dut (.*);
+  goolic_counter #(.WINDOW_CYCLES(W)) dut (.*);
 
   realtime tref = 1e9 / 32768.0;    // ns
   realtime tcco = 100.0;            // ns
   bit      cco_run = 1'b0;
   int      failures = 0;
+  int      misses = 0;              // listed misses: reported, not failed
   int      ref_edges = 0;           // clk_cco edges inside the current window
 
   always #(tref / 2) clk_ref = ~clk_ref;
@@ -42,6 +31,11 @@ module goolic_counter_smoke_tb;
   task automatic fail(input string what);
     failures++;
     $display("FAIL %0t: %s (count=%0d valid=%b)", $realtime, what, count, valid);
+  endtask
+
+  task automatic miss(input string what);
+    misses++;
+    $display("MISS %0t: %s (listed miss, does not fail the test)", $realtime, what);
   endtask
 
   task automatic wait_read();
@@ -61,6 +55,22 @@ module goolic_counter_smoke_tb;
       fail($sformatf("%s: valid %b, expected %b", name, valid, expect_valid));
     else
       $display("ok   %s: code %0d (expected %.3f), valid %b", name, count, expect_n, valid);
+  endtask
+
+  // Same check for a case that the counter is not built for: a code error over one
+  // count is a listed miss, printed with the edges that fell inside the window.
+  task automatic check_listed(input string name, input real expect_n);
+    real error;
+    wait_read();
+    error = (count > expect_n) ? count - expect_n : expect_n - count;
+    if (valid !== 1'b1)
+      fail($sformatf("%s: valid %b, expected 1", name, valid));
+    else if (error > 1.0)
+      miss($sformatf("%s: code %0d, expected %.3f, code error %.3f, edges in the window %0d",
+                     name, count, expect_n, error, ref_edges));
+    else
+      $display("ok   %s: code %0d (expected %.3f, code error %.3f, edges in the window %0d)",
+               name, count, expect_n, error, ref_edges);
   endtask
 
   initial begin
@@ -85,13 +95,13 @@ module goolic_counter_smoke_tb;
     tcco = 100.0;
     check_code("10 MHz again", W * tref / tcco, 1'b1);
 
-    // Clock stops 40 cycles into the window: the code is the edges it made.
+    // Clock stops halfway through the window: the code is the edges it made.
     @(posedge dut.win_q);
-    #(40 * tref) cco_run = 1'b0;
+    #((W / 2) * tref) cco_run = 1'b0;
     wait_read();
     // The window synchroniser takes the first two edges of a window and gives them
     // back at its close; a clock that has stopped gives nothing back: edges - 2 .. edges.
-    if (count < 16'd1000 || (count > ref_edges) || (count + 2 < ref_edges))
+    if (ref_edges < 10 || (count > ref_edges) || (count + 2 < ref_edges))
       fail($sformatf("stopped clock: code %0d, edges made %0d", count, ref_edges));
     else $display("ok   stopped clock: code %0d, edges made %0d", count, ref_edges);
 
@@ -104,7 +114,7 @@ module goolic_counter_smoke_tb;
 
     // EN low for 50 ns in the middle of a window (the clock keeps running here).
     @(posedge dut.win_q);
-    #(50 * tref) en = 1'b0;
+    #((W / 2) * tref) en = 1'b0;
     #50 en = 1'b1;
     check_code("EN pulse mid-window", W * tref / tcco, 1'b0);
     check_code("after the EN pulse", W * tref / tcco, 1'b1);
@@ -115,10 +125,10 @@ module goolic_counter_smoke_tb;
     #50 en = 1'b1;
     check_code("EN pulse in the first cycle", W * tref / tcco, 1'b0);
 
-    // EN low over the window start, high 10 cycles in.
+    // EN low over the window start, high halfway through it.
     #(2 * tref) en = 1'b0;
     @(posedge dut.win_q);
-    #(10 * tref) en = 1'b1;
+    #((W / 2) * tref) en = 1'b1;
     check_code("EN low at the window start", W * tref / tcco, 1'b0);
 
     // EN low only in the gap (after the read, before the next window).
@@ -126,12 +136,24 @@ module goolic_counter_smoke_tb;
     #(tref) en = 1'b1;
     check_code("EN low in the gap only", W * tref / tcco, 1'b1);
 
-    // Over-range: 25 MHz would give 73242 counts; the code saturates at 65535.
-    tcco = 40.0;
+    // Over-range: 80000 counts would be due (25 MHz in the product's window); the code
+    // saturates at 65535.
+    tcco = W * tref / 80000.0;
     check_code("25 MHz, saturated", 65535.0, 1'b1);
     if (count !== 16'hFFFF) fail("over-range code is not 65535");
     tcco = 100.0;
     check_code("10 MHz after saturation", W * tref / tcco, 1'b1);
+
+    // Converter clock slower than the bench clock: 7 kHz, where the ring runs at 0 A
+    // (the sensing path's 500 Mohm still feeds the mirror about 1.4 nA).
+    tcco = 1e9 / 7000.0;
+    wait_read();
+    check_listed("7 kHz at 32.768 kHz", W * tref / tcco);
+    check_listed("7 kHz at 32.768 kHz, next window", W * tref / tcco);
+    check_listed("7 kHz at 32.768 kHz, third window", W * tref / tcco);
+    tcco = 100.0;
+    wait_read();
+    check_code("10 MHz after 7 kHz", W * tref / tcco, 1'b1);
 
     // The convert bench's timing: 3 MHz bench clock, 10 MHz converter clock.
     @(negedge clk_ref) tref = 1000.0 / 3.0;
@@ -140,15 +162,19 @@ module goolic_counter_smoke_tb;
     tcco = 97.0;
     check_code("3 MHz bench clock, 10.31 MHz", W * tref / tcco, 1'b1);
 
-    // The convert bench's bench clock, 5 MHz, with the slow corner's 8.3 MHz.
+    // Bench clocks of 5 and 6 MHz with the slow corner's 8.3 MHz at 2 uA.
     @(negedge clk_ref) tref = 200.0;
     tcco = 120.5;
     wait_read();
     check_code("5 MHz bench clock, 8.3 MHz", W * tref / tcco, 1'b1);
+    @(negedge clk_ref) tref = 1000.0 / 6.0;
+    wait_read();
+    check_code("6 MHz bench clock, 8.3 MHz", W * tref / tcco, 1'b1);
+    check_code("6 MHz bench clock, 8.3 MHz, next window", W * tref / tcco, 1'b1);
 
     // Reset in the middle of a window, then a dead clock.
     @(posedge dut.win_q);
-    #(30 * tref) rst_n = 1'b0;
+    #((W / 2) * tref) rst_n = 1'b0;
     cco_run = 1'b0;
     #(2 * tref);
     if ((^{count, valid} === 1'bx) || count !== 16'd0 || valid !== 1'b0)
@@ -157,10 +183,11 @@ module goolic_counter_smoke_tb;
     check_code("dead clock after reset", 0.0, 1'b1);
 
     if (failures == 0) begin
-      $display("PASS goolic_counter smoke test");
+      $display("PASS goolic_counter smoke test, window %0d cycles, %0d listed misses", W, misses);
       $finish(0);
     end else begin
-      $display("FAILED goolic_counter smoke test: %0d failures", failures);
+      $display("FAILED goolic_counter smoke test, window %0d cycles: %0d failures, %0d listed misses",
+               W, failures, misses);
       $fatal(1);
     end
   end

@@ -26,11 +26,21 @@ def test_malformed_or_out_of_range_refused(text):
         convert_at.parse_current(text)
 
 
-def test_bench_clock_stays_below_the_converter():
-    assert convert_at.bench_clock(2e-6) == pytest.approx(5e6)
-    assert convert_at.bench_clock(4e-6) == pytest.approx(5e6)
-    assert convert_at.bench_clock(200e-9) == pytest.approx(500e3)
-    assert convert_at.bench_clock(0.0) == pytest.approx(5e6)
+@pytest.mark.parametrize("amps,f_ref,f_measured", [
+    (2e-6, 7.5056e6, 10.017e6),     # f_measured: convert bench runs at tt
+    (200e-9, 755.6e3, 1.059e6),
+    (20e-9, 80.63e3, 115.46e3),
+])
+def test_bench_clock_stays_below_the_converter(amps, f_ref, f_measured):
+    assert convert_at.bench_clock(amps) == pytest.approx(f_ref, rel=1e-3)
+    assert 1.3 < f_measured / convert_at.bench_clock(amps) < 1.5
+
+
+def test_bench_clock_at_0a_and_over_range():
+    assert convert_at.bench_clock(0.0) == pytest.approx(convert_at.bench_clock(2e-6))
+    assert convert_at.bench_clock(4e-6) == pytest.approx(15.0056e6, rel=1e-3)
+    with pytest.raises(ValueError):
+        convert_at.bench_clock(-1e-9)
 
 
 def test_malformed_current_exits_2_before_any_run():

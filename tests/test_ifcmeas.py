@@ -167,11 +167,16 @@ def test_code_errors_refuses_bad_codes(codes):
 
 def test_window_read_from_rtl_line():
     assert ifcmeas.window_cycles_from_rtl(os.path.join(CASES, "window_one.sv")) == 96
+    assert ifcmeas.rtl_localparam(os.path.join(CASES, "window_one.sv"), "GAP_CYCLES") == 8
 
 
 def test_window_twice_or_missing_fails():
     with pytest.raises(MeasureError):
         ifcmeas.window_cycles_from_rtl(os.path.join(CASES, "window_two.sv"))
+    with pytest.raises(MeasureError):
+        ifcmeas.window_cycles_from_rtl(os.path.join(CASES, "window_local.sv"))
+    with pytest.raises(MeasureError):
+        ifcmeas.rtl_localparam(os.path.join(CASES, "window_one.sv"), "WINDOW_CYCLES")
     with pytest.raises(MeasureError):
         ifcmeas.window_cycles_from_rtl(os.path.join(CASES, "garbled.dat"))
     with pytest.raises(MeasureError):
@@ -181,6 +186,23 @@ def test_window_twice_or_missing_fails():
 def test_product_rtl_window_is_read():
     rtl = os.path.join(ROOT, "rtl", "goolic_counter.sv")
     assert ifcmeas.window_cycles_from_rtl(rtl) == 96
+
+
+def test_value_read_from_a_deck_log():
+    assert ifcmeas.read_value(os.path.join(CASES, "convert_window.log"), "convert_window") == 17
+
+
+def test_value_missing_garbled_or_twice_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        ifcmeas.read_value(os.path.join(CASES, "convert_window.log"), "other_tag")
+    with pytest.raises(MeasureError):
+        ifcmeas.read_value(os.path.join(CASES, "no_such_file.log"), "convert_window")
+    for text in ["convert_window 17\nconvert_window 17\n", "convert_window 1 7\n",
+                 "convert_window x17\n", "convert_window nan\n"]:
+        path = tmp_path / "run.log"
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            ifcmeas.read_value(str(path), "convert_window")
 
 
 # --- averages and shifts ------------------------------------------------------------

@@ -7,8 +7,9 @@ too few whole periods, a step coarser than the bench promised.
 
     frequency   f = (N - 1) / (t_N - t_1) over N like-edge crossings, whole periods only
     INL         max |f_k - (f_1 + (I_k - I_1) (f_n - f_1) / (I_n - I_1))| / f_n, end-point fit
-    code error  |code_w - f T_window| for each window w
+    code error  |code_w - f T_window| for each window w, T_window the bench's own window
     full scale  f(I_FS) x WINDOW_CYCLES / 32768 Hz, the code of the product's window
+                (WINDOW_CYCLES: the RTL's default)
 """
 
 import math
@@ -164,26 +165,56 @@ def fs_counts(f_hz, window_cycles, f_ref=F_REF_PRODUCT):
     return f_hz * window_cycles / f_ref
 
 
-def rtl_localparam(path, name):
-    """The value of `localparam int unsigned NAME = N;`, which must stand once in the RTL."""
+def _rtl_constant(path, name, keyword, end):
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as err:
         raise MeasureError(f"{path}: {err.strerror}") from None
-    line = re.compile(r"localparam\s+int\s+unsigned\s+" + re.escape(name) + r"\s*=\s*(\d+)\s*;")
+    line = re.compile(r"\b" + keyword + r"\s+int\s+unsigned\s+" + re.escape(name)
+                      + r"\s*=\s*(\d+)\s*" + end)
     found = line.findall(text)
     if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} {name} lines, not one")
+        raise MeasureError(f"{path}: {len(found)} {keyword} {name} lines, not one")
     return int(found[0])
 
 
+def rtl_localparam(path, name):
+    """The value of `localparam int unsigned NAME = N;`, which must stand once in the RTL."""
+    return _rtl_constant(path, name, "localparam", ";")
+
+
+def rtl_parameter(path, name):
+    """The default of a module parameter `parameter int unsigned NAME = N`, given once."""
+    return _rtl_constant(path, name, "parameter", r"(?:[,)]|//|$)")
+
+
 def window_cycles_from_rtl(path):
-    """The counter's window length in bench-clock cycles, read from its one RTL line."""
-    cycles = rtl_localparam(path, "WINDOW_CYCLES")
+    """The product's window in bench-clock cycles: the default of the RTL's WINDOW_CYCLES."""
+    cycles = rtl_parameter(path, "WINDOW_CYCLES")
     if cycles < 1:
         raise MeasureError(f"{path}: WINDOW_CYCLES is {cycles}")
     return cycles
+
+
+def read_value(log_path, tag):
+    """The number on the one 'TAG VALUE' line that a deck echoes into its log."""
+    try:
+        with open(log_path) as handle:
+            lines = handle.readlines()
+    except OSError as err:
+        raise MeasureError(f"{log_path}: {err.strerror}") from None
+    found = []
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        if len(fields) != 2:
+            raise MeasureError(f"garbled {tag} line: {line.strip()!r}")
+        found.append(_number(fields[1], tag))
+    if len(found) != 1:
+        raise MeasureError(f"{log_path}: {len(found)} {tag} lines, not one")
+    return found[0]
 
 
 def code_errors(codes, f_hz, window_s):

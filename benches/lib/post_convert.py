@@ -1,17 +1,23 @@
 """Post script of the convert bench: the counter's code of each window against f x window.
 
-Reads convert.dat (time, v(clk), v(clkref), v(code), v(valid)) from the run folder.
+Reads convert.dat (time, v(clk), v(clkref), v(rstn), v(code), v(valid)) and run.log from
+the run folder.
+- Bench window: the deck compiles the counter with its own window length and echoes it
+  ('convert_window N' in run.log); a missing or garbled line fails. The counter's other
+  constants (gap, read and clear times) and the product's window (the default of
+  WINDOW_CYCLES) are read from the RTL.
+- Reads: counted in bench-clock edges from the release of the counter's reset, the first
+  read falls on the edge that the window length predicts, and VALID must first rise
+  there (else the counter ran another window than the deck says, and nothing is
+  judged); the k-th read follows k window periods later. Each read's code and VALID are
+  sampled half a bench-clock cycle after its edge. Every change of the code must fall
+  on a read, every code must be a whole 16-bit number (an unknown bit reads 0.5 V), and
+  VALID must be high.
 - f_CLK: CLK's rising edges at mid-swing, averaged over every whole period after the
   first SKIP_EDGES edges (ring start-up).
-- Bench clock: its frequency from the same kind of average; window = WINDOW_CYCLES /
-  f_ref, with WINDOW_CYCLES read from the counter's RTL line.
-- Reads: the counter reads once a period of WINDOW_CYCLES + GAP_CYCLES bench-clock
-  cycles (both constants from the RTL). The first read is the bench-clock edge at which
-  VALID first rises; the k-th follows k periods later. Each read's code and VALID are
-  sampled half a bench-clock cycle after its edge. Every change of the code must fall
-  on a read (else the read times are wrong and nothing is judged), every code must be a
-  whole 16-bit number (an unknown bit reads 0.5 V), and VALID must be high.
 Prints code_err for each window, fs_mhz, and fs_counts = f_CLK x WINDOW_CYCLES / 32768 Hz.
+A CLK with no whole period in the run (0 A) gives no frequency: the script says so, with
+the run's length, prints the codes it read, and prints no figure.
 """
 
 import os
@@ -23,14 +29,37 @@ import ifcmeas  # noqa: E402
 RTL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "rtl",
                    "goolic_counter.sv")
 DATA = "convert.dat"
+LOG = "run.log"
+WINDOW_TAG = "convert_window"
 SKIP_EDGES = 10      # CLK edges after enable left out of the average
-MIN_PERIODS = 20     # whole CLK periods the average needs (2 uA gives about 600)
+MIN_PERIODS = 20     # whole CLK periods the average needs (2 uA gives about 120)
 DEAD_SWING = 0.1     # V: a CLK that swings less than this made no edge
 MIN_WINDOWS = 3      # windows the bench must read
+EDGE_MARGIN = 0.1    # bench-clock cycles between the reset's release and the nearest edge
+
 
 def gap_cycles_from_rtl(path):
     """The counter's gap in bench-clock cycles, read from its one RTL line."""
     return ifcmeas.rtl_localparam(path, "GAP_CYCLES")
+
+
+def counter_timing(path):
+    """(gap, read, clear) in bench-clock cycles after a window closes, from the RTL."""
+    gap = gap_cycles_from_rtl(path)
+    read = ifcmeas.rtl_localparam(path, "READ_AT")
+    clear = ifcmeas.rtl_localparam(path, "CLEAR_AT")
+    if not 0 < read < clear < gap:
+        raise ifcmeas.MeasureError(f"{path}: read {read}, clear {clear} and gap {gap} "
+                                   "are out of order")
+    return gap, read, clear
+
+
+def bench_window(log_path):
+    """The window length, in bench-clock cycles, that the deck compiled the counter with."""
+    value = ifcmeas.read_value(log_path, WINDOW_TAG)
+    if value != int(value) or value < 1:
+        raise ifcmeas.MeasureError(f"{WINDOW_TAG} {value!r} is not a whole number of cycles")
+    return int(value)
 
 
 def value_at(t, y, time):
@@ -47,17 +76,46 @@ def value_at(t, y, time):
     return y[lo]
 
 
-def window_codes(t, clkref, code, valid, period_cycles):
-    """[(read time, code)] of every whole window read after VALID first rises."""
+def first_read_edge(edges, t_ref, t_release, window, timing):
+    """Index of the bench-clock edge that makes the counter's first read.
+
+    The reset synchroniser lets the sequencer go on the second edge after the release,
+    in its clear phase (window + clear); the window opens gap - clear edges later and
+    is read window + read edges after it opens.
+    """
+    gap, read, clear = timing
+    after = [k for k, edge in enumerate(edges) if edge > t_release]
+    if not after:
+        raise ifcmeas.MeasureError("no bench-clock edge after the counter's reset")
+    first = after[0]
+    nearest = min(abs(edge - t_release) for edge in edges)
+    if nearest < EDGE_MARGIN * t_ref:
+        raise ifcmeas.MeasureError("the counter's reset is released on a bench-clock edge")
+    return first + 1 + (gap - clear) + window + read
+
+
+def window_codes(t, clkref, rstn, code, valid, window, timing):
+    """([(read time, code)] of every whole window read, bench-clock frequency)."""
     level = 0.5 * (min(clkref) + max(clkref))
     edges = ifcmeas.crossings(t, clkref, level, "rise")
+    period_cycles = window + timing[0]
     if len(edges) < period_cycles + 2:
         raise ifcmeas.MeasureError("the bench clock makes fewer edges than one window period")
     t_ref = (edges[-1] - edges[0]) / (len(edges) - 1)
+    releases = ifcmeas.crossings(t, rstn, 0.5 * (min(rstn) + max(rstn)), "rise")
+    if len(releases) != 1:
+        raise ifcmeas.MeasureError(f"the counter's reset is released {len(releases)} times, "
+                                   "not once")
+    first = first_read_edge(edges, t_ref, releases[0], window, timing)
+    if first >= len(edges):
+        raise ifcmeas.MeasureError("the run ends before the first read")
     rises = ifcmeas.crossings(t, valid, 0.5, "rise")
     if not rises:
         raise ifcmeas.MeasureError("VALID never rises: no window was read with EN high")
-    first = max(k for k, edge in enumerate(edges) if edge <= rises[0])
+    if not 0.0 <= rises[0] - edges[first] < 0.25 * t_ref:
+        raise ifcmeas.MeasureError(
+            f"VALID first rises at {rises[0]:.6e} s, not at the first read of a {window}-cycle "
+            f"window ({edges[first]:.6e} s): the counter's window is not the deck's")
     reads = []
     k = first
     while k < len(edges) and edges[k] + 0.5 * t_ref <= t[-1]:
@@ -84,38 +142,47 @@ def window_codes(t, clkref, code, valid, period_cycles):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    window = bench_window(os.path.join(folder, LOG))
     t, values = ifcmeas.read_wrdata(os.path.join(folder, DATA))
-    if len(values) != 4:
-        raise ifcmeas.MeasureError(f"{DATA}: {len(values)} vectors, not clk, clkref, code, valid")
-    clk, clkref, code, valid = values
-    window_cycles = ifcmeas.window_cycles_from_rtl(RTL)
-    period_cycles = window_cycles + gap_cycles_from_rtl(RTL)
+    if len(values) != 5:
+        raise ifcmeas.MeasureError(f"{DATA}: {len(values)} vectors, not clk, clkref, rstn, "
+                                   "code, valid")
+    clk, clkref, rstn, code, valid = values
+    product_window = ifcmeas.window_cycles_from_rtl(RTL)
+    timing = counter_timing(RTL)
 
-    reads, f_ref = window_codes(t, clkref, code, valid, period_cycles)
-    level = 0.5 * (min(clk) + max(clk))
-    rising = ifcmeas.crossings(t, clk, level, "rise")
-    if max(clk) - min(clk) < DEAD_SWING or len(rising) < 2:
-        # No input current (or a ring that does not run): CLK makes no whole period in the
-        # run, so its frequency is 0 within 1 / run length; the counter must read 0.
-        if any(c != 0 for _, c in reads):
-            raise ifcmeas.MeasureError("CLK makes no whole period, yet the counter reads a count")
-        print(f"CLK makes no whole period in {t[-1] * 1e6:.4g} us")
-        f_clk = 0.0
-    else:
-        f_clk = ifcmeas.mean_frequency(t, clk, level, "rise", SKIP_EDGES, MIN_PERIODS)
+    reads, f_ref = window_codes(t, clkref, rstn, code, valid, window, timing)
     if len(reads) < MIN_WINDOWS:
         raise ifcmeas.MeasureError(f"{len(reads)} windows read, fewer than {MIN_WINDOWS}")
-    window_s = window_cycles / f_ref
-    errors = ifcmeas.code_errors([c for _, c in reads], f_clk, window_s)
+    window_s = window / f_ref
+    print(f"bench clock {f_ref / 1e6:.6g} MHz, bench window {window} cycles "
+          f"({window_s * 1e6:.6g} us), product window {product_window} cycles")
+    for k, (r, c) in enumerate(reads):
+        print(f"window {k + 1} read at {r * 1e6:.4f} us: code {c}")
 
-    print(f"bench clock {f_ref / 1e6:.6g} MHz, window {window_s * 1e6:.6g} us, "
-          f"f_CLK x window {f_clk * window_s:.4f} counts")
-    for (r, c), e in zip(reads, errors):
-        print(f"window read at {r * 1e6:.4f} us: code {c}")
+    level = 0.5 * (min(clk) + max(clk))
+    rising = ifcmeas.crossings(t, clk, level, "rise")
+    if max(clk) - min(clk) < DEAD_SWING:
+        rising = []
+    if len(rising) < 2:
+        # A window can hold no more edges than the whole run made.
+        if any(c > len(rising) for _, c in reads):
+            raise ifcmeas.MeasureError(f"CLK rises {len(rising)} times in the run, yet the "
+                                       "counter reads more")
+        print(f"CLK makes no whole period in the run ({t[-1] * 1e6:.4g} us): no frequency "
+              "is measured and no code is judged")
+        return
+
+    f_clk = ifcmeas.mean_frequency(t, clk, level, "rise", SKIP_EDGES, MIN_PERIODS)
+    if f_clk <= f_ref:
+        print(f"note: CLK ({f_clk / 1e6:.6g} MHz) is no faster than the bench clock, "
+              "which the counter needs")
+    errors = ifcmeas.code_errors([c for _, c in reads], f_clk, window_s)
+    print(f"f_CLK x bench window {f_clk * window_s:.4f} counts")
     for e in errors:
         print(f"code_err = {e:.4f}")
     print(f"fs_mhz = {f_clk / 1e6:.6g}")
-    print(f"fs_counts = {ifcmeas.fs_counts(f_clk, window_cycles):.1f}")
+    print(f"fs_counts = {ifcmeas.fs_counts(f_clk, product_window):.1f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
-// Test input: two window constants, which must be refused.
-module window_two;
-  localparam int unsigned WINDOW_CYCLES = 96;
-  localparam int unsigned WINDOW_CYCLES = 48;
+// Test input: two window parameters, which must be refused.
+module window_two #(
+    parameter int unsigned WINDOW_CYCLES = 96,
+    parameter int unsigned WINDOW_CYCLES = 48
+) ();
 endmodule
