@@ -10,7 +10,7 @@ GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three sho
 * cycles (2.83 us) holds about 28 CLK edges at tt, and a window period (window and gap)
 * of 25 cycles is not a whole number of CLK periods at any corner, so the windows meet
 * the ring at drifting phases. The counter needs its clock faster than the bench clock
-* (8.3-12.2 MHz over the corners at 2 uA).
+* (8.3-12.3 MHz over the corners at 2 uA).
 * Sequence: EN low (PARK) from the operating point with the input current flowing; EN
 * rises at 0.3 us; the counter's reset is released after 0.45 us, half a bench-clock
 * cycle before an edge, so the post script can tell which edge the counter starts on.
@@ -19,13 +19,16 @@ GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three sho
 * fs_counts (the product's window).
 * .param iin sets the input current and fref the bench clock, so the deck runs at another
 * current as it is (benches/convert_at.py scales fref with the current).
-* Time step: at most C x 2 mV / I (0.14 ns at 2 uA; at 0 A as at 20 nA). Without the
-* benches' tighter charge tolerance (chgtol) the whole circuit's transient stopped now
-* and then with "timestep too small" during a stage's trip (doc/notes/
-* convert_timestep_too_small.md, doc/notes/tran_timestep_iin.md). xtrtol=7 keeps
-* ngspice's usual truncation-error control for the analog part (with any XSPICE device
-* ngspice would otherwise lower trtol to 1, which only adds time points; the XSPICE
-* devices here are digital).
+* Time step: at most C x 3 mV / I (0.21 ns at 2 uA; at 0 A as at 20 nA), the largest
+* bound that moved f by less than 0.05 % and never stopped the solver from 20 nA to
+* 4 uA at the three corners (doc/notes/timestep_study.md). Without the benches' tighter
+* charge tolerance (chgtol) the whole circuit's transient stopped now and then with
+* "timestep too small" during a stage's trip (doc/notes/convert_timestep_too_small.md,
+* doc/notes/tran_timestep_iin.md). xtrtol=7 keeps ngspice's usual truncation-error
+* control for the analog part (with any XSPICE device ngspice would otherwise lower
+* trtol to 1, which only adds time points; the XSPICE devices here are digital).
+* Cost: 13.3 us of transient at 2 uA, 4.2-5.5 CPU minutes a corner (signoff sim at tt,
+* slow and fast).
 .include $ROOT/spice/ifc_core.spice
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -79,7 +82,7 @@ bcode code 0 v = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*
 + + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10) + 2048*v(c11) + 4096*v(c12)
 + + 8192*v(c13) + 16384*v(c14) + 32768*v(c15)
 
-.csparam tmaxc={140f*2m/max(iin,20n)}
+.csparam tmaxc={140f*3m/max(iin,20n)}
 .csparam window_cycles={window}
 * Three windows and their gaps of 8 cycles after the counter's reset, and two cycles of
 * its reset synchroniser: 13.3 us at 6 MHz.

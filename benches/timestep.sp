@@ -33,10 +33,10 @@ cpin clk_pin 0 5f
 cwire clk 0 50f
 
 .csparam tmaxc={k*140f*1m/max(iin,20n)}
-* Room for the periods and the start-up edges at 2.6e-13 s A a period, about 0.8 of
-* the expected frequency; a positive tstop overrides it (0 A, whose ring runs on what the
-* 500 Mohm feeds).
-.csparam tstopc={tstop > 0 ? tstop : ten + (periods + 6)*2.6e-13/max(iin,20n)}
+* Room for the periods and the start-up edges at 2.6e-13 s A a period (the slow corner
+* at 2 uA needs 2.4e-13); a positive tstop overrides it (0 A, whose ring runs on what
+* the 500 Mohm feeds).
+.csparam tstopc={tstop > 0 ? tstop : ten + (periods + 4)*2.6e-13/max(iin,20n)}
 .csparam periodsc={periods}
 .csparam vhc={vdd/2}
 .control

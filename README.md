@@ -40,7 +40,7 @@ integration, not by RC delay.
 | `spice/ifc_core.spice` | mirror, three stages and PARK (EN, in-phase latch) |
 | `spice/ifc_outbuf.spice` | EN-gated output buffer for 50 fF and the counter's clock pin |
 | `spice/goolic.spice` | analog top: core, reference and buffer |
-| `rtl/goolic_counter.sv` | 96-cycle window, two-flop synchronisers, 16-bit Gray-coded saturating counter, EN-qualified VALID |
+| `rtl/goolic_counter.sv` | window of WINDOW_CYCLES (default 96) bench-clock cycles, two-flop synchronisers, 16-bit Gray-coded saturating counter, EN-qualified VALID |
 | `benches/` | ngspice decks, one for each row; `benches/lib/` the measurement code (frequency, INL, code error, full-scale code) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review (`design_review.rst`) and design notes (`notes/`) |
@@ -62,12 +62,19 @@ not built yet are in `signoff/pending`.
 | R3 mismatch, 40 fixed seeds, 200 nA | all within +-10 %, all oscillate | | worst 2.76 %, all 40 oscillate | | mismatch |
 | R4 first period after enable, 20 nA | <= 1.5 periods | 1.334-1.340 | 1.334-1.339 | 1.332-1.334 | startup (10 cases) |
 | R5 supply current at 2 uA | <= 30 uA | 24.0 uA | | | power |
-| full scale at 2 uA | 9-11 MHz | 10.02 MHz | 8.30 MHz | 12.16 MHz | convert |
-| conversion, code error of each of three windows | <= 1 count | 0.32-0.68 | 0.34-0.66 | 0.39-0.61 | convert |
-| full-scale code in the product's window | <= 59,999 | 29,345 | 24,313 | 35,613 | convert |
+| full scale at 2 uA | 9-11 MHz | 10.03 MHz | 8.27 MHz | 12.28 MHz | convert (*) |
+| conversion, code error of each of three windows | <= 1 count | 0.43-0.57 | 0.42-0.58 | 0.21 | convert (*) |
+| full-scale code in the product's window | <= 59,999 | 29,395 | 24,216 | 35,976 | convert (*) |
 | start-up of the reference and the ring | started | 1 (3 cases) | 1 (3 cases) | 1 (3 cases) | bias_start |
 | R6 model against transistors | <= 2 % | not built yet | | | model |
 | R7 counter bench, reset test, slack at 50 MHz | pass | not built yet (an Icarus smoke test passes in `make test`) | | | counter_* |
+
+(*) The convert rows come from the short-window convert bench on the resized stage,
+one `signoff sim signoff/goolic.toml convert --corner C` a corner (4.9, 4.2 and 5.5 CPU
+minutes at tt, slow and fast, against 22-24 for the bench of 96-cycle windows), not from
+the CI run. Its windows are 17 cycles of a 6 MHz
+bench clock (2.83 us), so the code error is judged on about 28 counts a window, and the
+full-scale code is the measured frequency times the product's 96 cycles of 32.768 kHz.
 
 The bias_start bench runs a 10 us supply ramp, a 0 A to 200 nA step and a 2 uA start
 with the three ramps in phase; its 1 ms supply ramp is left out (the transient stalls)
@@ -83,26 +90,48 @@ trip point).
 On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus Verilog and Python 3:
 
     make convert IIN=200n     # the main job: the whole converter at the typical corner
-    make check                # own tests, then `signoff run` whole on each configuration
+    make check                # own tests, then `signoff run` whole on every configuration
 
 `make convert` runs the convert bench (transistors, the counter RTL in ngspice's
-d_cosim, three windows) at the typical corner at the current given, and prints the
-clock frequency, each window's code and the code that the product's 32.768 kHz window
-gives (`fs_counts`). The bench clock is 5 MHz, or half the expected converter clock
-below 2 uA, since the counter needs its clock faster than the bench clock. The rows
-that signoff prints beside it are judged at 2 uA; at another current `full_scale` reads
-"missed" and only informs. A malformed IIN stops with an error before anything runs;
-0 A gives code 0 (run on 2026-12-25: three windows, code 0, in 29 s); an input above
-full scale (up to 4 uA) gives a larger code, and the counter saturates at 65535 rather
-than wrap (Icarus smoke test). `make convert IIN=200n` gave 1.059 MHz and codes 204,
-203, 203 in 192 us windows of a 500 kHz bench clock (code error at most 0.71), so 3,102
-counts in the product's window; it takes about 30 CPU minutes, as every current does
-(the time step is bound to the ramp slope).
+d_cosim) at the typical corner at the current given, and prints the clock frequency,
+each window's code and its code error, the code that the product's window of 96 cycles
+of 32.768 kHz gives (`fs_counts`), and the CPU time of the run. The bench compiles the
+counter with its window shortened to 17 bench-clock cycles (the parameter
+WINDOW_CYCLES, whose default is the product's 96), runs three windows and judges each
+code against its own window. The counter needs its clock faster than the bench clock,
+so `make convert` sets the bench clock to 0.75 of the expected converter clock (5 MHz/uA
+times the input and the 1.5 nA that the sensing path adds). Three windows then last
+about 105 converter periods at every current. The rows that signoff prints beside it
+are judged at 2 uA; at another current `full_scale` reads "missed" and only informs. A
+malformed IIN stops with an error before anything runs, and an input above full scale
+(up to 4 uA) gives a larger code. The counter saturates at 65535 rather than wrap
+(Icarus smoke test). The step is bounded by C x 3 mV / I (doc/notes/timestep_study.md).
+Runs on the resized stage at tt:
+
+| IIN | bench clock | f_CLK | codes | code error | fs_counts | CPU minutes |
+|---|---|---|---|---|---|---|
+| 20 nA | 80.6 kHz | 110.5 kHz | 23, 23, 24 | 0.31, 0.31, 0.69 | 324 | 4.8 |
+| 200 nA | 755.6 kHz | 1.019 MHz | 23, 23, 23 | 0.07, 0.07, 0.07 | 2,986 | 4.6 |
+| 2 uA | 7.506 MHz | 10.03 MHz | 22, 23, 23 | 0.73, 0.27, 0.27 | 29,395 | 4.0 |
+
+At 0 A the input is not dead. The sensing path's 500 Mohm still feeds the mirror's
+diode, whose gate sits at 0.965 V at tt, so about 1.9 nA flows and the ring runs at
+9.68 kHz (benches/timestep.sp at 0 A, tt, five periods in 0.9 ms). That is below the
+product's 32.768 kHz bench clock, which the counter assumes its clock exceeds. In the
+product's window f x window is 28.3 counts, and the counter reads 25 or 26 (Icarus
+smoke test at 9.68 kHz, a listed miss). A clock this slow leaves the counter's clear
+only after the next window has opened, and the count is read before the window's close
+has passed the synchroniser. A code near 26, not 0, therefore means no input.
+`make convert IIN=0` runs 10.8 us, in which the ring makes no whole period. It says so,
+prints the three window codes (0), and prints no frequency and no code error.
 
 `make check` runs the project's own tests (`tests/`: the measurement code against
-signals with known answers, the post scripts, the counter's Icarus smoke test), then
-`signoff run` on `signoff/goolic.toml`, whole, and prints each configuration's wall
-time. `make sim BENCH=inl CORNER=tt` runs one bench at one corner while designing.
+signals with known answers, the post scripts, the counter's Icarus smoke test at the
+product's window and at the convert bench's), then `signoff run`, whole, on every
+configuration in `signoff/` at once. Each run writes its own log (`build/check/`), which
+is printed with the run's wall time as the run ends, and the target fails if any run
+fails. A whole run starts its benches in the order of the locked rows that use them,
+whatever the order of the bench list. `make sim BENCH=inl CORNER=tt` runs one bench at one corner while designing.
 
 The project needs `signoff`, the sign-off tool installed on this machine (read `signoff
 help`). Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`

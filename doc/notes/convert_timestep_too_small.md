@@ -20,3 +20,7 @@ through every time it was tried, and 0.5 ns had stopped at 10.4 us. `set xtrtol=
 restores ngspice's usual trtol for the analog part (with any XSPICE device ngspice lowers
 trtol to 1, which only adds points). A stop voids the run (the post script finds fewer
 than three reads), so it cannot pass unseen.
+
+Later, on the resized stage, the time-step study (doc/notes/timestep_study.md) found
+C x 3 mV / I both accurate and free of stops from 20 nA to 4 uA at all three corners,
+and the convert bench now uses it.
