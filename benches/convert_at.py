@@ -58,6 +58,11 @@ def bench_clock(amps):
     return REF_SHARE * HZ_PER_AMP * ((amps if amps > 0.0 else I_ZERO_REF) + I_SENSE)
 
 
+def measured(post_log):
+    """True when the post script measured: a frequency, or a ring with no whole period."""
+    return any(mark in post_log for mark in MEASURED)
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: convert_at.py CURRENT (for example 200n)", file=sys.stderr)
@@ -82,12 +87,12 @@ def main(argv):
         print(f"convert: {len(logs)} post logs of the convert bench, not one", file=sys.stderr)
         return 1
     with open(logs[0]) as handle:
-        measured = handle.read()
+        text = handle.read()
     print(f"convert: measured ({logs[0]}):")
-    print(measured, end="")
+    print(text, end="")
     print(f"convert: {(used.ru_utime + used.ru_stime) / 60.0:.2f} CPU minutes, "
           f"{wall / 60.0:.2f} minutes of wall time")
-    return 0 if any(mark in measured for mark in MEASURED) else 1
+    return 0 if measured(text) else 1
 
 
 if __name__ == "__main__":

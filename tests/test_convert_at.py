@@ -48,3 +48,11 @@ def test_malformed_current_exits_2_before_any_run():
                           capture_output=True, text=True, check=False)
     assert done.returncode == 2
     assert "not a current" in done.stderr
+
+
+def test_a_run_counts_as_measured_only_with_a_frequency_or_no_period():
+    assert convert_at.measured("code_err = 0.43\nfs_mhz = 10.03\nfs_counts = 29395.1\n")
+    assert convert_at.measured("window 1 read at 3.93 us: code 0\n"
+                               "CLK makes no whole period in the run (10.79 us): no frequency\n")
+    assert not convert_at.measured("")
+    assert not convert_at.measured("post_convert: VALID never rises\n")
