@@ -2,15 +2,17 @@
 #
 #   make convert IIN=200n   the main job: the whole converter at the typical corner,
 #                           one input current, prints frequency and codes
-#   make check              own tests, then `signoff run` whole on every configuration at
-#                           once (logs in build/check/)
+#   make check              own tests and the drawn core, then `signoff run` whole on every
+#                           configuration at once (logs in build/check/)
+#   make layout             the drawn core, build/gds/ifc_core.gds (layout/ifc_core.py)
+#   make layout-png         its picture, doc/ifc_core_layout.png
 #   make test               own tests only (measurement code, counter smoke test at the
 #                           product's window and at the convert bench's)
 #   make sim BENCH=inl CORNER=tt   one bench at one corner, while designing
 #   make rules              own checks of LU.b and wide-metal spacing on the drawn core
 #                           (GDS=build/gds/ifc_core.gds TOPCELL=ifc_core)
 #
-# Needs ngspice, Icarus Verilog, Python 3 with pytest and klayout, the kit under $$PDK_ROOT, and
+# Needs ngspice, Icarus Verilog, KLayout, Python 3 with pytest and klayout, the kit under $$PDK_ROOT, and
 # `signoff` (the project's sign-off; only its last line SIGNOFF PASS is signed off).
 
 SHELL      := /bin/bash
@@ -18,24 +20,42 @@ PYTHON     ?= python3
 IIN        ?= 2u
 BENCH      ?= inl
 CORNER     ?= tt
-GDS        ?= build/gds/ifc_core.gds
 TOPCELL    ?= ifc_core
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VVP        := build/rtl/goolic_counter.vvp
+VVP        := build/rtl/goolic_counter.vvp build/rtl/startup_enable.vvp
+GDS        := build/gds/ifc_core.gds
+KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # The convert bench's short window, as its deck sets it.
 BENCH_WINDOW := $(shell sed -n 's/^\.param window=\([0-9][0-9]*\)$$/\1/p' benches/convert.sp)
 
-.PHONY: all rtl test check convert sim rules clean
+.PHONY: all rtl layout layout-png test check convert sim rules clean
 
 all: rtl
 
 rtl: $(VVP)
 
-# The counter at the product's window. The convert bench compiles its own, with a short
-# window, into its run folder.
-$(VVP): rtl/goolic_counter.sv
+layout: $(GDS)
+
+layout-png: doc/ifc_core_layout.png
+
+# The counter at the product's window (the convert bench compiles its own, with a short
+# window, into its run folder), and the startup bench's EN sequence.
+build/rtl/goolic_counter.vvp: rtl/goolic_counter.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+build/rtl/startup_enable.vvp: benches/startup_enable.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# The core from the kit's KLayout PCells; a stale GDS goes first, so a failed script leaves none.
+$(GDS): layout/ifc_core.py
+	@mkdir -p $(dir $@)
+	rm -f $@
+	$(KLAYOUT) -r $< -rd gds=$@
+
+doc/ifc_core_layout.png: layout/ifc_core_png.py $(GDS)
+	$(KLAYOUT) -r $< -rd gds=$(GDS) -rd png=$@
 
 build/rtl/goolic_counter_smoke.vvp: rtl/goolic_counter.sv tb/goolic_counter_smoke_tb.sv
 	@mkdir -p $(dir $@)
@@ -53,7 +73,7 @@ test: build/rtl/goolic_counter_smoke.vvp build/rtl/goolic_counter_smoke_bench.vv
 
 # Every configuration at once, each with its own log; each log is printed as its run
 # ends, with its wall time, and the target fails if any run fails.
-check: rtl test
+check: rtl test layout
 	@[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/" >&2; exit 1; }
 	@mkdir -p build/check; declare -A logs; \
 	for config in $(CONFIGS); do \

@@ -29,7 +29,6 @@ GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three sho
 * trtol to 1, which only adds time points; the XSPICE devices here are digital).
 * Cost: 13.3 us of transient at 2 uA, 4.2-5.5 CPU minutes a corner (signoff sim at tt,
 * slow and fast).
-.include $ROOT/spice/ifc_core.spice
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -21,7 +21,7 @@ import ifcmeas  # noqa: E402
 
 MIN_PERIODS = 5
 ROOT = os.getcwd()
-LEVELS = ["spice/ifc_core.spice", "spice/goolic.spice"]
+LEVELS = ["spice/goolic.spice"]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 

@@ -39,6 +39,8 @@ GOOLIC noise: sense-node noise of one stage against its DC hysteresis
 * the noise of a lone R_comp-sized rppd over that of an ideal resistor of the value it
 * reads (1.00 expected).
 * The default sparse solver is used: KLU breaks .noise.
+.include $ROOT/spice/ifc_mirror.spice
+.include $ROOT/spice/ifc_stage.spice
 .param iin=20n
 .param rin=20k
 
@@ -52,9 +54,9 @@ xmir vdd iin ramp rampn rampu ifc_mirror
 * DUT: IN from vin through rin; ac 1 makes vin the .noise input.
 vin inx 0 dc 0.3 ac 1
 rin inx in {rin}
-xdut vdd 0 in ramp x y pl 0 vdd ifc_stage
+xdut vdd 0 in ramp x y yd pl 0 vdd ifc_stage
 * Next stage: its sense gate loads RAMP as in the ring; its own ramp on mirror copy O2.
-xnext vdd 0 ramp rampn xn yn pl 0 vdd ifc_stage
+xnext vdd 0 ramp rampn xn yn ydn pl 0 vdd ifc_stage
 * Unused third mirror copy: drain at a mid-ramp level, as in the ring.
 vru rampu 0 0.3
 * Hold the noise bias on the upper branch (X high, Y low) inside the hysteresis.
@@ -63,7 +65,7 @@ vru rampu 0 0.3
 * 1 Tohm source; the ideal one is set to the rppd's value before .noise compares them.
 vrc rcs 0 dc 0.1 ac 1
 rrc rcs rc 1e12
-xrc rc 0 0 rppd w=0.5u l=50u
+xrc rc 0 0 rppd w=0.5u l=54u
 rre rcs re 1e12
 rrref re 0 20k
 

@@ -1,19 +1,28 @@
-GOOLIC stage: loop delay, trip overshoot, ramp start level and cap residual at 2 uA
-* Whole converter as transistors (spice/goolic.spice: ifc_core, ifc_bias, ifc_outbuf).
-* A replica stage on its own ifc_bias gives the static threshold V_T by a DC sweep of its
-* IN (X crossing VDD/2, falling). Then the ring runs at 2 uA and one settled cycle of
-* stage 2 (IN = RAMP1) and stage 3 is measured:
-*   vt_mv          static V_T (replica, DC)
-*   t_trip_ns      RAMP1 rising through V_T -> Y2 rising through VDD/2
-*   t_d_ns         RAMP1 rising through V_T -> Y3 falling through VDD/2, which releases
-*                  RAMP3: the loop delay of one stage (trip, discharge of RAMP2, release of X3)
-*   overshoot_mv   RAMP1 when X2 falls through VDD/2, less V_T
-*   ramp_start_mv  RAMP3 at its release, extrapolated back from its slope 2-12 ns later
-*                  (about I R_comp plus what the cap still holds)
-*   cap_residual_mv  voltage across C3 (RAMP3 - bottom plate) at the release
-*   f_mhz          CLK frequency over 5 whole periods
-* Time step: max 20 ps around the measured cycle (C x 2 mV / I = 140 ps elsewhere).
-.include $ROOT/spice/ifc_core.spice
+GOOLIC stage: loop delay, trip overshoot, ramp start level, cap residual and mirror headroom at 2 uA
+* Whole converter with the extracted core; a schematic replica stage on its own ifc_bias
+* gives the static threshold V_T (DC sweep of IN, X through VDD/2 falling). One settled
+* cycle of stage 2 (IN = RAMP1) and stage 3, the one whose RAMP1 crossing precedes the
+* sixth CLK rise, is measured:
+*   vt_mv             static V_T (schematic replica, DC)
+*   slope_mv_ns       RAMP1's slope 3 ns to 1 ns before it crosses V_T
+*   t_trip_ns         RAMP1 rising through V_T -> Y2 rising through VDD/2
+*   t_d_ns            RAMP1 rising through V_T -> Y3 falling through VDD/2, which releases
+*                     RAMP3: the loop delay of one stage
+*   overshoot_mv      RAMP1 when X2 falls through VDD/2, less V_T
+*   t_overshoot_ns    overshoot_mv / slope_mv_ns: the overshoot's share of t_d
+*   ramp_start_mv     RAMP3 at its release, extrapolated back from its slope 2-12 ns later
+*   rc_ns             ramp_start_mv over RAMP3's slope: the delay that R_comp C buys back
+*   residual_ns       t_d_ns - rc_ns, the loop delay left uncompensated at 2 uA
+*   cap_residual_mv   voltage across C3 (RAMP3 - bottom plate) at the release
+*   v_sd_min_mv       VDD - RAMP1 when X2 falls: the least V_SD of mirror copy O1 while its
+*                     ramp times (0 to V_T plus the overshoot)
+*   iin_excursion_mv  IIN at the next crossing (RAMP3 rising through V_T, which ends
+*                     RAMP1's hold), less IIN at the parked operating point
+*   ramp_peak_mv      RAMP1's highest value in its hold, up to that crossing
+*   f_mhz             CLK frequency over 5 whole periods
+* The extracted netlist is flat: a net inside a stage is xsK_NET (xs3_bp).
+* Time step: max 20 ps (C x 2 mV / I = 140 ps).
+.include $ROOT/spice/ifc_stage.spice
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -35,7 +44,7 @@ cwire clk 0 50f
 xbr vdd 0 plr ifc_bias
 vinr inr 0 0
 irr vdd rampr 2u
-xrep vdd 0 inr rampr xr yr plr 0 vdd ifc_stage
+xrep vdd 0 inr rampr xr yr ydr plr 0 vdd ifc_stage
 
 .control
 set num_threads=1
@@ -46,7 +55,7 @@ let vt_mv = vt * 1000
 print vt_mv
 * vectors stay in the dc plot: carry V_T over as a variable
 set vts = $&vt
-save v(clk) v(vdd) v(xdut.xcore.ramp1) v(xdut.xcore.x2) v(xdut.y2) v(xdut.xcore.ramp2) v(xdut.xcore.y3) v(xdut.xcore.ramp3) v(xdut.xcore.xs3.bp)
+save v(clk) v(vdd) v(iin) v(xdut.xcore.ramp1) v(xdut.xcore.x2) v(xdut.xcore.y2) v(xdut.xcore.ramp2) v(xdut.xcore.y3) v(xdut.xcore.ramp3) v(xdut.xcore.xs3_bp)
 tran 20p 1.0u 0 20p
 let vh = 0.5 * v(vdd)[0]
 let vt = $vts
@@ -54,24 +63,46 @@ meas tran e2 when v(clk)=$&vh rise=2
 meas tran e7 when v(clk)=$&vh rise=7
 let f_mhz = 5 / (e7 - e2) / 1e6
 print f_mhz
-* the cycle after the 5th CLK edge
-meas tran t0 when v(xdut.xcore.ramp1)=$&vt rise=6
-meas tran ty2 when v(xdut.y2)=$&vh rise=1 from=$&t0
+* the cycle that ends in the 6th CLK rise: a kick from the trip can take RAMP1 back
+* through V_T, so its last rising crossing before that edge is taken
+meas tran e6 when v(clk)=$&vh rise=6
+let tw = e6 - 20n
+meas tran t0 when v(xdut.xcore.ramp1)=$&vt rise=last from=$&tw to=$&e6
+let ta = t0 - 3n
+let tb = t0 - 1n
+meas tran sa find v(xdut.xcore.ramp1) at=$&ta
+meas tran sb find v(xdut.xcore.ramp1) at=$&tb
+let slope_mv_ns = (sb - sa) / 2n * 1e-6
+meas tran ty2 when v(xdut.xcore.y2)=$&vh rise=1 from=$&t0
 meas tran tx2 when v(xdut.xcore.x2)=$&vh fall=1 from=$&t0
 meas tran ty3 when v(xdut.xcore.y3)=$&vh fall=1 from=$&t0
 meas tran r1x find v(xdut.xcore.ramp1) at=$&tx2
 let t_trip_ns = (ty2 - t0) * 1e9
 let t_d_ns = (ty3 - t0) * 1e9
 let overshoot_mv = (r1x - vt) * 1000
-print t_trip_ns t_d_ns overshoot_mv
+let t_overshoot_ns = overshoot_mv / slope_mv_ns
+print slope_mv_ns t_trip_ns t_d_ns overshoot_mv t_overshoot_ns
 let ta = ty3 + 2n
 let tb = ty3 + 12n
 meas tran ra find v(xdut.xcore.ramp3) at=$&ta
 meas tran rb find v(xdut.xcore.ramp3) at=$&tb
 let ramp_start_mv = (ra - (rb - ra) / 5) * 1000
+let rc_ns = ramp_start_mv / ((rb - ra) / 10n * 1e-6)
+let residual_ns = t_d_ns - rc_ns
+print rc_ns residual_ns
 meas tran r3r find v(xdut.xcore.ramp3) at=$&ty3
-meas tran b3r find v(xdut.xcore.xs3.bp) at=$&ty3
+meas tran b3r find v(xdut.xcore.xs3_bp) at=$&ty3
 let cap_residual_mv = (r3r - b3r) * 1000
 print ramp_start_mv cap_residual_mv
+let t3x = -1
+let iinx = -1
+let r1p = -1
+meas tran t3x when v(xdut.xcore.ramp3)=$&vt rise=1 from=$&tx2
+meas tran iinx find v(iin) at=$&t3x
+meas tran r1p max v(xdut.xcore.ramp1) from=$&tx2 to=$&t3x
+let v_sd_min_mv = (v(vdd)[0] - r1x) * 1000
+let ramp_peak_mv = r1p * 1000
+let iin_excursion_mv = (iinx - v(iin)[0]) * 1000
+print v_sd_min_mv ramp_peak_mv iin_excursion_mv
 .endc
 .end

@@ -5,7 +5,6 @@ GOOLIC supply: frequency at 200 nA on 1.08, 1.20 and 1.32 V
 * (benches/lib/post_supply.py), which averages at least 20 whole periods at each supply
 * and prints shift_pct = (largest - smallest) / value at 1.20 V.
 * Time step bounded by the ramp slope: max step = C x 2 mV / I, C = 140 fF.
-.include $ROOT/spice/ifc_core.spice
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

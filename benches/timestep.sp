@@ -5,7 +5,6 @@ GOOLIC timestep: clock frequency against the transient's step bound, whole conve
 * over whole periods between CLK's rising edges 3 and 3 + periods, and the run prints
 * its step bound, its cost and its accepted and rejected time points. A run that stops
 * ("timestep too small") prints no frequency.
-.include $ROOT/spice/ifc_core.spice
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

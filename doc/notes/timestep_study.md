@@ -5,8 +5,9 @@ with C = 140 fF, so a ramp moves at most k mV between time points. The benches u
 k = 2 (inl, supply, mismatch, power, convert) and k = 1.5 (startup). Earlier notes saw
 fixed maximum steps of 0.5 to 2 ns (k = 7 to 29 at 2 uA) stop with "timestep too small"
 on an older stage netlist. We measured the clock frequency of the resized stage (with its
-PF gate capacitor XCPF, merged from main) against k, and looked for the largest k that
-moves f by less than 0.05 % against a much finer bound and never stops the solver.
+PF gate capacitor XCPF, merged from main; its schematic, before the core was drawn)
+against k, and looked for the largest k that moves f by less than 0.05 % against a much
+finer bound and never stops the solver.
 
 ## Method
 
