@@ -6,11 +6,11 @@ GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three sho
 * Icarus into its run folder, with its window shortened to .param window bench-clock
 * cycles (the product's 96 stays the RTL default), and echoes the length it compiled
 * ("convert_window N") for the post script, which judges each code against that window.
-* Bench clock: 6 MHz from a voltage source with 1 ns edges through 1 kohm. A window of 17
-* cycles (2.83 us) holds about 28 CLK edges at tt, and a window period (window and gap)
-* of 25 cycles is not a whole number of CLK periods at any corner, so the windows meet
-* the ring at drifting phases. The counter needs its clock faster than the bench clock
-* (8.3-12.3 MHz over the corners at 2 uA).
+* Bench clock: 6 MHz from a voltage source with 1 ns edges through 1 kohm. A window of 10
+* cycles (1.67 us) holds about 17 CLK edges at tt (14 at slow, 20 at fast), and a window
+* period (window and gap) of 18 cycles lasts 30.3, 24.8 and 36.8 CLK periods at tt,
+* slow and fast, so the windows meet the ring at drifting phases. The counter needs its
+* clock faster than the bench clock (8.3-12.3 MHz over the corners at 2 uA).
 * Sequence: EN low (PARK) from the operating point with the input current flowing; EN
 * rises at 0.3 us; the counter's reset is released after 0.45 us, half a bench-clock
 * cycle before an edge, so the post script can tell which edge the counter starts on.
@@ -27,14 +27,13 @@ GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three sho
 * doc/notes/tran_timestep_iin.md). xtrtol=7 keeps ngspice's usual truncation-error
 * control for the analog part (with any XSPICE device ngspice would otherwise lower
 * trtol to 1, which only adds time points; the XSPICE devices here are digital).
-* Cost: 13.3 us of transient at 2 uA, 4.2-5.5 CPU minutes a corner (signoff sim at tt,
-* slow and fast).
+* Cost: 9.8 us of transient at 2 uA.
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param iin=2u
 .param fref=6meg
-.param window=17
+.param window=10
 .param ten=0.3u
 .param trst={(floor(0.45u*fref) + 1)/fref}
 
@@ -84,7 +83,7 @@ bcode code 0 v = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*
 .csparam tmaxc={140f*3m/max(iin,20n)}
 .csparam window_cycles={window}
 * Three windows and their gaps of 8 cycles after the counter's reset, and two cycles of
-* its reset synchroniser: 13.3 us at 6 MHz.
+* its reset synchroniser: 9.8 us at 6 MHz.
 .csparam tstopc={trst + (3*(window+8) + 2)/fref}
 .control
 set num_threads=1

@@ -12,10 +12,10 @@ are judged at 2 uA; at another current they only inform (full_scale then reads
 "missed").
 
 The bench clock is 0.75 of the expected converter clock, counting the current that the
-sensing path's 500 Mohm adds, so the deck's windows of 17 bench-clock cycles hold about
-23 converter edges and its three windows with their gaps last about 105 converter
-periods at any current. The time step is bound to the ramp slope, so every current costs
-about the same (2-3 CPU seconds a period). At 0 A the bench clock of 2 uA is kept, and
+sensing path's 500 Mohm adds, so the deck's windows of 10 bench-clock cycles hold about
+14 converter edges and its three windows with their gaps last about 80 converter periods
+at any current. The time step is bound to the ramp slope, so every current costs about
+the same (3-4 CPU seconds a period on the extracted core). At 0 A the bench clock of 2 uA is kept, and
 the ring makes no whole period in the run. Exits 2 on a malformed current, 1 when the
 simulation or its measurement fails.
 """

@@ -145,18 +145,18 @@ module goolic_counter_smoke_tb #(
     check_code("10 MHz after saturation", W * tref / tcco, 1'b1);
 
     // Converter clocks slower than the bench clock, as at 0 A, where the sensing path's
-    // 500 Mohm still feeds the mirror: 7 kHz, and the 9.68 kHz that the ring ran at
-    // 0 A at tt.
+    // 500 Mohm still feeds the mirror: 7 kHz, and the 9.74 kHz that the extracted ring
+    // ran at 0 A at tt.
     tcco = 1e9 / 7000.0;
     wait_read();
     check_listed("7 kHz at 32.768 kHz", W * tref / tcco);
     check_listed("7 kHz at 32.768 kHz, next window", W * tref / tcco);
     check_listed("7 kHz at 32.768 kHz, third window", W * tref / tcco);
-    tcco = 1e9 / 9676.0;
+    tcco = 1e9 / 9742.0;
     wait_read();
-    check_listed("9.68 kHz at 32.768 kHz", W * tref / tcco);
-    check_listed("9.68 kHz at 32.768 kHz, next window", W * tref / tcco);
-    check_listed("9.68 kHz at 32.768 kHz, third window", W * tref / tcco);
+    check_listed("9.74 kHz at 32.768 kHz", W * tref / tcco);
+    check_listed("9.74 kHz at 32.768 kHz, next window", W * tref / tcco);
+    check_listed("9.74 kHz at 32.768 kHz, third window", W * tref / tcco);
     tcco = 100.0;
     wait_read();
     check_code("10 MHz after the slow clocks", W * tref / tcco, 1'b1);

@@ -64,20 +64,20 @@ since). Unmet rows and parts not built yet are in `signoff/pending`.
 | R3 mismatch, 40 fixed seeds, 200 nA | all within +-10 %, all oscillate | | worst 2.76 %, all 40 oscillate | | mismatch |
 | R4 first period after enable, 20 nA * | <= 1.5 periods | 1.252-1.340 | 1.249-1.339 | 1.260-1.335 | startup (29 cases) |
 | R5 supply current at 2 uA * | <= 30 uA | 24.04 uA (parked: 21.15 uA) | | | power |
-| full scale at 2 uA ** | 9-11 MHz | 10.03 MHz | 8.27 MHz | 12.28 MHz | convert |
-| conversion, code error of each of three windows ** | <= 1 count | 0.43-0.57 | 0.42-0.58 | 0.21 | convert |
-| full-scale code in the product's window ** | <= 59,999 | 29,395 | 24,216 | 35,976 | convert |
+| full scale at 2 uA ** | 9-11 MHz | 10.11 MHz | 8.27 MHz | 12.51 MHz | convert |
+| conversion, code error of each of three windows ** | <= 1 count | 0.14 | 0.21-0.79 | 0.16-0.84 | convert |
+| full-scale code in the product's window ** | <= 59,999 | 29,629 | 24,238 | 36,639 | convert |
 | start-up of the reference and the ring * | started | 1 (5 cases) | 1 (5 cases) | 1 (5 cases) | bias_start |
 | stability of the reference, largest loop gain * | <= -6 dB | -9.45 dB | -9.60 dB | -9.31 dB | bias_loop |
 | R6 model against transistors | <= 2 % | not built yet | | | model |
 | R7 counter bench, reset test, slack at 50 MHz | pass | not built yet (an Icarus smoke test passes in `make test`) | | | counter_* |
 
-The rows marked ** come from the short-window convert bench on the schematic of the
-resized stage, before the core was drawn, one `signoff sim signoff/goolic.toml convert
---corner C` a corner (4.9, 4.2 and 5.5 CPU minutes at tt, slow and fast, against 22-24
-for the bench of 96-cycle windows). Its windows are 17 cycles of a 6 MHz bench clock
-(2.83 us), so the code error is judged on about 28 counts a window, and the full-scale
-code is the measured frequency times the product's 96 cycles of 32.768 kHz.
+The rows marked ** come from the short-window convert bench on the extracted core, one
+`signoff sim signoff/goolic.toml convert --corner C` a corner (5.0, 4.5 and 5.8 CPU
+minutes at tt, slow and fast, against 22-24 for the bench of 96-cycle windows). Its
+windows are 10 cycles of a 6 MHz bench clock (1.67 us), so the code error is judged on
+14 to 21 counts a window, and the full-scale code is the measured frequency times the
+product's 96 cycles of 32.768 kHz.
 
 The startup bench times a long park and 28 EN-low pulses (2 ns to 5 us, four ring
 phases each) from the ring's own CLK edges. The lowest ratios come from pulses of
@@ -108,33 +108,33 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus Verilog and P
 d_cosim) at the typical corner at the current given, and prints the clock frequency,
 each window's code and its code error, the code that the product's window of 96 cycles
 of 32.768 kHz gives (`fs_counts`), and the CPU time of the run. The bench compiles the
-counter with its window shortened to 17 bench-clock cycles (the parameter
+counter with its window shortened to 10 bench-clock cycles (the parameter
 WINDOW_CYCLES, whose default is the product's 96), runs three windows and judges each
 code against its own window. The counter needs its clock faster than the bench clock,
 so `make convert` sets the bench clock to 0.75 of the expected converter clock (5 MHz/uA
 times the input and the 1.5 nA that the sensing path adds). Three windows then last
-about 105 converter periods at every current. The rows that signoff prints beside it
-are judged at 2 uA; at another current `full_scale` reads "missed" and only informs. A
-malformed IIN stops with an error before anything runs, and an input above full scale
-(up to 4 uA) gives a larger code. The counter saturates at 65535 rather than wrap
-(Icarus smoke test). The step is bounded by C x 3 mV / I (doc/notes/timestep_study.md).
-Runs on the resized stage at tt:
+about 80 converter periods at every current, and each window holds about 14 edges. The
+rows that signoff prints beside it are judged at 2 uA; at another current `full_scale`
+reads "missed" and only informs. A malformed IIN stops with an error before anything
+runs, and an input above full scale (up to 4 uA) gives a larger code. The counter
+saturates at 65535 rather than wrap (Icarus smoke test). The step is bounded by
+C x 3 mV / I (doc/notes/timestep_study.md). Runs on the extracted core at tt:
 
 | IIN | bench clock | f_CLK | codes | code error | fs_counts | CPU minutes |
 |---|---|---|---|---|---|---|
-| 20 nA | 80.6 kHz | 110.5 kHz | 23, 23, 24 | 0.31, 0.31, 0.69 | 324 | 4.8 |
-| 200 nA | 755.6 kHz | 1.019 MHz | 23, 23, 23 | 0.07, 0.07, 0.07 | 2,986 | 4.6 |
-| 2 uA | 7.506 MHz | 10.03 MHz | 22, 23, 23 | 0.73, 0.27, 0.27 | 29,395 | 4.0 |
+| 20 nA | 80.6 kHz | 112.3 kHz | 14, 14, 14 | 0.07, 0.07, 0.07 | 329 | 4.9 |
+| 200 nA | 755.6 kHz | 1.031 MHz | 14, 14, 14 | 0.35, 0.35, 0.35 | 3,022 | 4.6 |
+| 2 uA | 7.506 MHz | 10.11 MHz | 13, 13, 14 | 0.47, 0.47, 0.53 | 29,629 | 4.0 |
 
 At 0 A the input is not dead. The sensing path's 500 Mohm still feeds the mirror's
-diode, whose gate sits at 0.965 V at tt, so about 1.9 nA flows and the ring runs at
-9.68 kHz (benches/timestep.sp at 0 A, tt, five periods in 0.9 ms). That is below the
-product's 32.768 kHz bench clock, which the counter assumes its clock exceeds. In the
-product's window f x window is 28.3 counts, and the counter reads 25 or 26 (Icarus
-smoke test at 9.68 kHz, a listed miss). A clock this slow leaves the counter's clear
+diode, whose gate sits at 0.967 V at tt, so about 1.9 nA flows and the ring runs at
+9.74 kHz (benches/timestep.sp at 0 A on the extracted core, tt, five periods in 0.9 ms).
+That is below the product's 32.768 kHz bench clock, which the counter assumes its clock
+exceeds. In the product's window f x window is 28.5 counts, and the counter reads 25 or
+26 (Icarus smoke test at 9.74 kHz, a listed miss). A clock this slow leaves the counter's clear
 only after the next window has opened, and the count is read before the window's close
 has passed the synchroniser. A code near 26, not 0, therefore means no input.
-`make convert IIN=0` runs 10.8 us, in which the ring makes no whole period. It says so,
+`make convert IIN=0` runs 8.0 us, in which the ring makes no whole period. It says so,
 prints the three window codes (0), and prints no frequency and no code error.
 
 `make check` runs the project's own tests (`tests/`: the measurement code against
