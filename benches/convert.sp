@@ -8,7 +8,7 @@ GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three sho
 * ("convert_window N") for the post script, which judges each code against that window.
 * Bench clock: 6 MHz from a voltage source with 1 ns edges through 1 kohm. A window of 10
 * cycles (1.67 us) holds about 17 CLK edges at tt (14 at slow, 20 at fast), and a window
-* period (window and gap) of 18 cycles lasts 30.3, 24.8 and 36.8 CLK periods at tt,
+* period (window and gap) of 18 cycles lasts 30.3, 24.8 and 37.5 CLK periods at tt,
 * slow and fast, so the windows meet the ring at drifting phases. The counter needs its
 * clock faster than the bench clock (8.3-12.3 MHz over the corners at 2 uA).
 * Sequence: EN low (PARK) from the operating point with the input current flowing; EN

@@ -10,6 +10,6 @@ operator in a for loop nor `return` in a function.
 
 Fix: the loop steps with `i = i - 1` and the function assigns its result to its name.
 Yosys then reads and synthesises the counter at the product's window and with
-WINDOW_CYCLES set to the convert bench's 17 (`chparam`), and the smoke test passes at
+WINDOW_CYCLES set to the convert bench's 10 (`chparam`), and the smoke test passes at
 both windows. The counter's flow script is not built yet, so this was a scratch run of
 Yosys alone.
