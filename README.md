@@ -40,7 +40,7 @@ integration, not by RC delay.
 | `spice/ifc_core.spice` | mirror, three stages and PARK (EN, in-phase latch) |
 | `spice/ifc_outbuf.spice` | EN-gated output buffer for 50 fF and the counter's clock pin |
 | `spice/goolic.spice` | analog top: core, reference and buffer |
-| `rtl/goolic_counter.sv` | 96-cycle window, two-flop synchronisers, 16-bit Gray-coded saturating counter, EN-qualified VALID |
+| `rtl/goolic_counter.sv` | window of WINDOW_CYCLES (default 96) bench-clock cycles, two-flop synchronisers, 16-bit Gray-coded saturating counter, EN-qualified VALID |
 | `benches/` | ngspice decks and command benches, one for each row, and the startup bench's EN sequence (`startup_enable.sv`); `benches/lib/` the measurement code (frequency, INL, code error, full-scale code, first-period ratio, loop gain) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review (`design_review.rst`) and design notes (`notes/`) |
@@ -64,13 +64,20 @@ since). Unmet rows and parts not built yet are in `signoff/pending`.
 | R3 mismatch, 40 fixed seeds, 200 nA | all within +-10 %, all oscillate | | worst 2.76 %, all 40 oscillate | | mismatch |
 | R4 first period after enable, 20 nA * | <= 1.5 periods | 1.252-1.340 | 1.249-1.339 | 1.260-1.335 | startup (29 cases) |
 | R5 supply current at 2 uA * | <= 30 uA | 24.04 uA (parked: 21.15 uA) | | | power |
-| full scale at 2 uA | 9-11 MHz | 10.02 MHz | 8.30 MHz | 12.16 MHz | convert |
-| conversion, code error of each of three windows | <= 1 count | 0.32-0.68 | 0.34-0.66 | 0.39-0.61 | convert |
-| full-scale code in the product's window | <= 59,999 | 29,345 | 24,313 | 35,613 | convert |
+| full scale at 2 uA ** | 9-11 MHz | 10.11 MHz | 8.27 MHz | 12.51 MHz | convert |
+| conversion, code error of each of three windows ** | <= 1 count | 0.14 | 0.21-0.79 | 0.16-0.84 | convert |
+| full-scale code in the product's window ** | <= 59,999 | 29,629 | 24,238 | 36,639 | convert |
 | start-up of the reference and the ring * | started | 1 (5 cases) | 1 (5 cases) | 1 (5 cases) | bias_start |
 | stability of the reference, largest loop gain * | <= -6 dB | -9.45 dB | -9.60 dB | -9.31 dB | bias_loop |
 | R6 model against transistors | <= 2 % | not built yet | | | model |
 | R7 counter bench, reset test, slack at 50 MHz | pass | not built yet (an Icarus smoke test passes in `make test`) | | | counter_* |
+
+The rows marked ** come from the short-window convert bench on the extracted core, one
+`signoff sim signoff/goolic.toml convert --corner C` a corner (5.0, 4.5 and 5.8 CPU
+minutes at tt, slow and fast, against 22-24 for the bench of 96-cycle windows). Its
+windows are 10 cycles of a 6 MHz bench clock (1.67 us), so the code error is judged on
+14 to 21 counts a window, and the full-scale code is the measured frequency times the
+product's 96 cycles of 32.768 kHz.
 
 The startup bench times a long park and 28 EN-low pulses (2 ns to 5 us, four ring
 phases each) from the ring's own CLK edges. The lowest ratios come from pulses of
@@ -95,26 +102,48 @@ is left at the next crossing.
 On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus Verilog and Python 3:
 
     make convert IIN=200n     # the main job: the whole converter at the typical corner
-    make check                # own tests, then `signoff run` whole on each configuration
+    make check                # own tests, then `signoff run` whole on every configuration
 
 `make convert` runs the convert bench (transistors, the counter RTL in ngspice's
-d_cosim, three windows) at the typical corner at the current given, and prints the
-clock frequency, each window's code and the code that the product's 32.768 kHz window
-gives (`fs_counts`). The bench clock is 5 MHz, or half the expected converter clock
-below 2 uA, since the counter needs its clock faster than the bench clock. The rows
-that signoff prints beside it are judged at 2 uA; at another current `full_scale` reads
-"missed" and only informs. A malformed IIN stops with an error before anything runs;
-0 A gives code 0 (run on 2026-12-25: three windows, code 0, in 29 s); an input above
-full scale (up to 4 uA) gives a larger code, and the counter saturates at 65535 rather
-than wrap (Icarus smoke test). `make convert IIN=200n` gave 1.059 MHz and codes 204,
-203, 203 in 192 us windows of a 500 kHz bench clock (code error at most 0.71), so 3,102
-counts in the product's window; it takes about 30 CPU minutes, as every current does
-(the time step is bound to the ramp slope).
+d_cosim) at the typical corner at the current given, and prints the clock frequency,
+each window's code and its code error, the code that the product's window of 96 cycles
+of 32.768 kHz gives (`fs_counts`), and the CPU time of the run. The bench compiles the
+counter with its window shortened to 10 bench-clock cycles (the parameter
+WINDOW_CYCLES, whose default is the product's 96), runs three windows and judges each
+code against its own window. The counter needs its clock faster than the bench clock,
+so `make convert` sets the bench clock to 0.75 of the expected converter clock (5 MHz/uA
+times the input and the 1.5 nA that the sensing path adds). Three windows then last
+about 80 converter periods at every current, and each window holds about 14 edges. The
+rows that signoff prints beside it are judged at 2 uA; at another current `full_scale`
+reads "missed" and only informs. A malformed IIN stops with an error before anything
+runs, and an input above full scale (up to 4 uA) gives a larger code. The counter
+saturates at 65535 rather than wrap (Icarus smoke test). The step is bounded by
+C x 3 mV / I (doc/notes/timestep_study.md). Runs on the extracted core at tt:
+
+| IIN | bench clock | f_CLK | codes | code error | fs_counts | CPU minutes |
+|---|---|---|---|---|---|---|
+| 20 nA | 80.6 kHz | 112.3 kHz | 14, 14, 14 | 0.07, 0.07, 0.07 | 329 | 4.9 |
+| 200 nA | 755.6 kHz | 1.031 MHz | 14, 14, 14 | 0.35, 0.35, 0.35 | 3,022 | 4.6 |
+| 2 uA | 7.506 MHz | 10.11 MHz | 13, 13, 14 | 0.47, 0.47, 0.53 | 29,629 | 4.0 |
+
+At 0 A the input is not dead. The sensing path's 500 Mohm still feeds the mirror's
+diode, whose gate sits at 0.967 V at tt, so about 1.9 nA flows and the ring runs at
+9.74 kHz (benches/timestep.sp at 0 A on the extracted core, tt, five periods in 0.9 ms).
+That is below the product's 32.768 kHz bench clock, which the counter assumes its clock
+exceeds. In the product's window f x window is 28.5 counts, and the counter reads 25 or
+26 (Icarus smoke test at 9.74 kHz, a listed miss). A clock this slow leaves the counter's clear
+only after the next window has opened, and the count is read before the window's close
+has passed the synchroniser. A code near 26, not 0, therefore means no input.
+`make convert IIN=0` runs 8.0 us, in which the ring makes no whole period. It says so,
+prints the three window codes (0), and prints no frequency and no code error.
 
 `make check` runs the project's own tests (`tests/`: the measurement code against
-signals with known answers, the post scripts, the counter's Icarus smoke test), then
-`signoff run` on `signoff/goolic.toml`, whole, and prints each configuration's wall
-time. `make sim BENCH=inl CORNER=tt` runs one bench at one corner while designing.
+signals with known answers, the post scripts, the counter's Icarus smoke test at the
+product's window and at the convert bench's), then `signoff run`, whole, on every
+configuration in `signoff/` at once. Each run writes its own log (`build/check/`), which
+is printed with the run's wall time as the run ends, and the target fails if any run
+fails. A whole run starts its benches in the order of the locked rows that use them,
+whatever the order of the bench list. `make sim BENCH=inl CORNER=tt` runs one bench at one corner while designing.
 
 The project needs `signoff`, the sign-off tool installed on this machine (read `signoff
 help`). Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
