@@ -3,7 +3,7 @@ GOOLIC inl: frequency at seven log-spaced currents, 20 nA to 2 uA, INL after an 
 * operating point is solved parked), EN rises through 1 kohm with a 1 ns edge, and CLK is
 * written for the post script (benches/lib/post_inl.py), which averages at least 20 whole
 * periods after the first two edges and fits the end points.
-* Time step bounded by the ramp slope: max step = C x 2 mV / I, C = 140 fF.
+* Time step bounded by the ramp slope: max step = C x 3 mV / I, C = 140 fF (doc/notes/timestep_study.md).
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -43,7 +43,7 @@ while k < 7
   reset
 * about 26 periods at 10 MHz/2 uA scaled to the current, with margin for a slow ring
   let tstop = 50n + 26 * 2.6e-13 / c
-  let tmax = 140f * 2m / c
+  let tmax = 140f * 3m / c
   tran $&tmax $&tstop 0 $&tmax
   set kk = $&k
   wrdata inl_{$kk}.dat v(clk)

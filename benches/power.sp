@@ -28,7 +28,7 @@ cwire clk 0 50f
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) i(vdd) i(vmeas)
-let tmax = 140f * 2m / 2u
+let tmax = 140f * 3m / 2u
 let tstop = 1u + 27 * 2.6e-13 / 2u
 tran $&tmax $&tstop 0 $&tmax
 wrdata power.dat v(clk) v(en) i(vdd) i(vmeas)

@@ -4,7 +4,7 @@ GOOLIC supply: frequency at 200 nA on 1.08, 1.20 and 1.32 V
 * parked (operating point with EN low), EN rises, and CLK is written for the post script
 * (benches/lib/post_supply.py), which averages at least 20 whole periods at each supply
 * and prints shift_pct = (largest - smallest) / value at 1.20 V.
-* Time step bounded by the ramp slope: max step = C x 2 mV / I, C = 140 fF.
+* Time step bounded by the ramp slope: max step = C x 3 mV / I, C = 140 fF (doc/notes/timestep_study.md).
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -32,7 +32,7 @@ let sup = vector(3)
 let sup[0] = 1.08
 let sup[1] = 1.20
 let sup[2] = 1.32
-let tmax = 140f * 2m / 200n
+let tmax = 140f * 3m / 200n
 let tstop = 50n + 26 * 2.6e-13 / 200n
 let k = 0
 while k < 3
