@@ -1,20 +1,3 @@
-# GOOLIC: current-to-frequency converter IP on IHP SG13G2.
-#
-#   make convert IIN=200n   the main job: the whole converter at the typical corner,
-#                           one input current, prints frequency and codes
-#   make check              own tests and the drawn core, then `signoff run` whole on every
-#                           configuration at once (logs in build/check/)
-#   make layout             the drawn core, build/gds/ifc_core.gds (layout/ifc_core.py)
-#   make layout-png         its picture, doc/ifc_core_layout.png
-#   make test               own tests only (measurement code, counter smoke test at the
-#                           product's window and at the convert bench's)
-#   make sim BENCH=inl CORNER=tt   one bench at one corner, while designing
-#   make rules              own checks of LU.b and wide-metal spacing on the drawn core
-#                           (GDS=build/gds/ifc_core.gds TOPCELL=ifc_core)
-#
-# Needs ngspice, Icarus Verilog, KLayout, Python 3 with pytest and klayout, the kit under $$PDK_ROOT, and
-# `signoff` (the project's sign-off; only its last line SIGNOFF PASS is signed off).
-
 SHELL      := /bin/bash
 PYTHON     ?= python3
 IIN        ?= 2u
@@ -28,7 +11,7 @@ KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 # The convert bench's short window, as its deck sets it.
 BENCH_WINDOW := $(shell sed -n 's/^\.param window=\([0-9][0-9]*\)$$/\1/p' benches/convert.sp)
 
-.PHONY: all rtl layout layout-png test check convert sim rules clean
+.PHONY: all rtl layout layout-png test check convert sim rules crossings clean
 
 all: rtl
 
@@ -94,6 +77,10 @@ convert: rtl
 
 sim: rtl
 	signoff sim signoff/goolic.toml $(BENCH) --corner $(CORNER)
+
+# The crossings of the specification's ranges, outside CI; doc/crossings.rst keeps the result.
+crossings: rtl layout
+	signoff run signoff/crossings/goolic_crossings.toml
 
 rules:
 	$(PYTHON) layout/own_rules.py $(GDS) $(TOPCELL)
