@@ -36,20 +36,36 @@ let cur[3] = 200n
 let cur[4] = 430.9n
 let cur[5] = 928.3n
 let cur[6] = 2u
-let k = 0
-while k < 7
+* From 2 uA down. The first point runs 26 periods of 130 ns scaled to the current (about
+* 28 at slow, 42 at fast); each later one stops 27 of its predicted periods after EN, the
+* prediction being the last point's frequency (10 periods from its 3rd CLK rise) scaled
+* by the current and by 0.97 (f/I rises towards low currents, so it errs long).
+let k = 6
+set fev = 0
+set cprev = 0
+while k >= 0
   let c = cur[k]
   alterparam iin = $&c
   reset
-* about 26 periods at 10 MHz/2 uA scaled to the current, with margin for a slow ring
-  let tstop = 50n + 26 * 2.6e-13 / c
   let tmax = 140f * 3m / c
+  let fe = $fev
+  if fe > 0
+    let tstop = 51n + 26.5 / (0.97 * fe * c / $cprev)
+  else
+    let tstop = 50n + 26 * 2.6e-13 / c
+  end
   tran $&tmax $&tstop 0 $&tmax
   set kk = $&k
   wrdata inl_{$kk}.dat v(clk)
   echo "inl_point $kk $&c $&tmax inl_{$kk}.dat"
+  let vh = vecmax(v(clk)) / 2
+  meas tran ta when v(clk)=$&vh rise=3
+  meas tran tb when v(clk)=$&vh rise=13
+  let fe = 10 / (tb - ta)
+  set fev = "$&fe"
+  set cprev = "$&c"
   destroy all
-  let k = k + 1
+  let k = k - 1
 end
 .endc
 .end

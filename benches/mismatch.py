@@ -6,11 +6,20 @@ seed), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR. The nominal is the same
 with '_mismatch' taken out of the section names, and the same netlist. Both decks are
 benches/mismatch_body.sp behind the models, the cells and the levels above them.
 
+The nominal deck is the same for every sample of a corner but for its seed line and its
+comment, which the nominal sections do not read. It runs once a run: the first sample to
+take the lock simulates it in nominal_KEY/ beside the samples' folders (which signoff
+empties at the start of every run), KEY being a hash of the deck with the seed taken out
+and of every file it includes; the other samples read its frequency from there, and each
+prints the folder as nominal_folder.
+
 Prints oscillates (1 when the sample's ring gives at least 5 whole periods), f_mhz (the
 sample's frequency), f_nominal_mhz and dev_pct = |f - f_nominal| / f_nominal x 100.
 Exits non-zero when ngspice fails or a file is missing.
 """
 
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -66,15 +75,50 @@ def run(folder, name, header, netlist):
         return None
 
 
+def nominal_key(header, netlist):
+    """Hash of the nominal deck without its seed and comments, and of the files it includes."""
+    digest = hashlib.sha256()
+    for line in header.splitlines():
+        if line.startswith("*"):
+            continue
+        digest.update(re.sub(r"\bseed=\S+", "", line, flags=re.I).encode() + b"\n")
+    files = [netlist, os.path.join(ROOT, "benches", "mismatch_body.sp"), __file__]
+    files += [os.path.join(ROOT, level) for level in LEVELS]
+    files += [STDCELLS.replace("$PDK_ROOT", os.environ["PDK_ROOT"])]
+    for path in files:
+        with open(path, "rb") as handle:
+            digest.update(handle.read())
+    return digest.hexdigest()[:16]
+
+
+def nominal_frequency(folder, header, netlist):
+    """The corner's nominal frequency, simulated by the first sample that asks for it."""
+    cache = os.path.join(os.path.dirname(os.path.abspath(folder)),
+                         "nominal_" + nominal_key(header, netlist))
+    os.makedirs(cache, exist_ok=True)
+    result = os.path.join(cache, "f_hz")
+    with open(os.path.join(cache, "lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.exists(result):
+            f_hz = run(cache, "nominal", header, netlist)
+            if f_hz is None:
+                raise RuntimeError(f"the corner's nominal ring gives no frequency; see {cache}")
+            with open(result + ".part", "w") as handle:
+                handle.write(f"{f_hz!r}\n")
+            os.replace(result + ".part", result)
+        with open(result) as handle:
+            f_hz = float(handle.read())
+    print(f"nominal_folder: {os.path.join(cache, 'nominal')}")
+    return f_hz
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     f_sample = run(folder, "sample", header, netlist)
-    f_nominal = run(folder, "nominal", nominal_of(header), netlist)
-    if f_nominal is None:
-        raise RuntimeError("the corner's nominal ring gives no frequency")
+    f_nominal = nominal_frequency(folder, nominal_of(header), netlist)
     print(f"f_nominal_mhz = {f_nominal / 1e6:.6g}")
     print(f"oscillates = {0 if f_sample is None else 1}")
     if f_sample is not None:

@@ -2,7 +2,7 @@ GOOLIC supply: frequency at 200 nA on 1.08, 1.20 and 1.32 V
 * Whole converter as transistors, at the corner's process and temperature; the bench
 * sweeps the specification's whole supply range itself. At each supply the input settles
 * parked (operating point with EN low), EN rises, and CLK is written for the post script
-* (benches/lib/post_supply.py), which averages at least 20 whole periods at each supply
+* (benches/lib/post_supply.py), which averages at least 10 whole periods at each supply
 * and prints shift_pct = (largest - smallest) / value at 1.20 V.
 * Time step bounded by the ramp slope: max step = C x 3 mV / I, C = 140 fF (doc/notes/timestep_study.md).
 .include $ROOT/spice/goolic.spice
@@ -33,7 +33,7 @@ let sup[0] = 1.08
 let sup[1] = 1.20
 let sup[2] = 1.32
 let tmax = 140f * 3m / 200n
-let tstop = 50n + 26 * 2.6e-13 / 200n
+let tstop = 50n + 18 * 2.6e-13 / 200n
 let k = 0
 while k < 3
   let s = sup[k]

@@ -68,15 +68,16 @@ saturated would have to leak nothing into a ramp at 20 nA.
 Integrating stage
 -----------------
 
-The sense NMOS (2u/0.5u) works against a fixed load current I_L of 10 uA, so V_T is its
-V_GS at 10 uA (400 mV at tt, 447 mV at slow, 354 mV at fast) and does not depend on the
-input current. Each stage takes I_L from one PL unit through a local turnaround into a
-short PMOS diode PF, and five 0.5u/0.25u load units copy PF at about 2 uA each.
+The sense NMOS (4u/0.5u) works against a fixed load current I_L of 12.5 uA, so V_T is its
+V_GS at 12.5 uA (353 mV at tt, 404 mV at slow, 299 mV at fast; stage bench on the
+extracted core, 2026-12-25) and does not depend on the input current. Each stage takes
+I_L from one PL unit through a local turnaround into a short PMOS diode PF, and five
+0.5u/0.25u load units copy PF at about 2.5 uA each.
 
-- Three of the five units hang behind a PMOS switch gated by Y. When X falls and Y rises,
-  I_L drops to 4 uA, which takes X down faster and holds the decision. The release
-  threshold lies 60 mV below the trip threshold (noise bench, tt), so noise on IN near V_T
-  can't make a second edge.
+- Four of the five units hang behind a PMOS switch gated by Y. When X falls and Y rises,
+  I_L drops to 2.5 uA, which takes X down faster and holds the decision. The release
+  threshold lies about 56 mV below the trip threshold (noise bench, tt), so noise on IN
+  near V_T can't make a second edge.
 - X must be fast, because the ramp keeps rising while X falls. The ramp overshoots V_T
   by about sqrt(2 Q_X S / g_m), with Q_X the charge that leaves X before the inverter
   takes over and S the ramp's slope. The loads are therefore short, the inverter has a
@@ -85,10 +86,11 @@ short PMOS diode PF, and five 0.5u/0.25u load units copy PF at about 2 uA each.
   12-14 mV at 2 uA over the three corners (stage bench).
 - R_comp (rppd) between the capacitor's bottom plate and VSS starts each ramp at
   I R_comp, which buys back R_comp C of delay. It is sized for the least INL, not for a
-  zero residual. R_comp C (2.5 ns at tt) takes back the constant part of the loop delay
-  and about 0.6 of the overshoot's delay at full scale, which cancels most of the
-  overshoot's sqrt(I) error. C empties through R_comp well inside the hold third at the
-  fast corner's full scale.
+  zero residual. R_comp C (36 kohm and 147 fF, 5.3 ns at tt by the kit's typical values;
+  the stage bench's effective figure is 3.7 ns) takes back most of the constant part of
+  the loop delay and part of the overshoot's delay at full scale, which cancels most of
+  the overshoot's sqrt(I) error. C empties through R_comp well inside the hold third at
+  the fast corner's full scale (5 R C 22 ns with the bcs values, against 26 ns).
 - RST resets RAMP and PRE presets it. The preset pulls RAMP through a weak PMOS into a
   switched NMOS diode clamp, so RAMP parks at 0.55-0.66 V, above V_T and clear of the
   mirror's triode edge. A preset to VDD held the mirror copy in deep triode and kicked

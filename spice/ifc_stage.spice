@@ -41,10 +41,10 @@ XMK  RAMP RAMP KC VSS sg13_lv_nmos w=0.3u l=2u   ; clamp: RAMP parks at 0.55-0.6
 * so the preset pulls into the clamp instead.
 
 * INTEGRATING CAPACITOR
-XC   RAMP BP cap_cmim w=10u l=9.8u                 ; 135 fF: 10 MHz at 2 uA, tt, with the sense gate and the drawn wiring
-XR   BP VSS VSS rppd w=0.5u l=70u                ; R_comp, 36 kohm, R C ~4.9 ns: see below
+XC   RAMP BP cap_cmim w=10u l=9.8u               ; 147 fF: 10 MHz at 2 uA, tt, with the sense gate and the drawn wiring
+XR   BP VSS VSS rppd w=0.5u l=70u                ; R_comp, 36 kohm, R C 5.3 ns at tt: see below
 * R_comp C buys back the constant loop delay and part of the trip overshoot's delay at
 * full scale, which cancels most of the overshoot's sqrt(I) error. C must empty through
-* R_comp within the hold third: 5 R C is about 20 ns against 26 ns at the fast corner's
-* full scale.
+* R_comp within the hold third: at the fast corner (bcs: 33 kohm, 132 fF) 5 R C is 22 ns
+* against the 26 ns of a third at its full scale.
 .ends ifc_stage

@@ -327,3 +327,19 @@ def test_mismatch_nominal_header_drops_only_the_mismatch_sections():
     assert ".lib /k/cornerMOSlv.lib mos_ss\n" in nominal
     assert ".lib /k/cornerCAP.lib cap_wcs\n" in nominal
     assert "* a comment about _mismatch" in nominal
+
+
+def test_mismatch_nominal_key_ignores_only_the_seed_and_comments(tmp_path, monkeypatch):
+    import mismatch
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt a 1 2\n.ends\n")
+    one = ("* slow sample 1\n.lib /k/cornerMOSlv.lib mos_ss\n"
+           ".option seed=1 reltol=1e-4\n.temp 0\n")
+    two = one.replace("sample 1", "sample 2").replace("seed=1", "seed=2")
+    hot = two.replace(".temp 0", ".temp 70")
+    key = mismatch.nominal_key(one, str(netlist))
+    assert mismatch.nominal_key(two, str(netlist)) == key
+    assert mismatch.nominal_key(hot, str(netlist)) != key
+    netlist.write_text(".subckt a 1 3\n.ends\n")
+    assert mismatch.nominal_key(one, str(netlist)) != key
