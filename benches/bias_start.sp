@@ -233,7 +233,7 @@ foreach k 1 2 3 4 5 6 7 8
   if $k = 8
     let qn_min = 10
     meas tran qn_min min v(xdut.xcore.qn) from=0 to=$tmeas
-    let decode_set = qn_min < vh
+    let decode_set = qn_min lt vh
     print qn_min decode_set
     set decoded = "$&decode_set"
   end
