@@ -16,7 +16,7 @@ GOOLIC bias_start: start-up of the sense-load reference and of the ring with EN 
 *               the decode set the memory (QN below mid-supply before the window)
 * Each start-up case prints
 *   started         1 when the reference current I_UNIT, averaged over each half of the
-*                   measured window, is within 1 % of the 200 nA reference's and moved
+*                   measured window, is within 1 % of its EN-started reference's and moved
 *                   less than 0.5 % between the halves, and the CLK period, averaged over
 *                   whole periods, is within 5 % of the EN-started one, and the transient
 *                   reached its stop time; else 0
@@ -26,8 +26,9 @@ GOOLIC bias_start: start-up of the sense-load reference and of the ring with EN 
 * drain held at 0.4 V (the probe below).
 * Max step C x 2 mV / I with C = 140 fF: 14 ns at 20 nA, 1.4 ns at 200 nA, 0.14 ns at
 * 2 uA. The 1 ms ramp runs at 20 nA, where that bound allows 14 ns steps over its 1 ms
-* (at 200 nA the case alone took about 15 CPU minutes). The bench takes 9-12 CPU minutes
-* a corner, ramp_1m 4.5 of them.
+* (at 200 nA the case alone took about 15 CPU minutes). The deck takes 9-12 CPU minutes
+* a corner, ramp_1m 4.5 of them; the bench (benches/bias_start.py) runs it as three
+* groups of cases at once, each with its reference.
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -151,6 +152,7 @@ foreach k 1 2 3 4 5 6 7 8
     set nend = 7
     set tmax = 1.4n
     set tref = "$tref200"
+    set iref = "$iref200"
   end
   if $k = 5
     set case = ramp_1m
@@ -166,6 +168,7 @@ foreach k 1 2 3 4 5 6 7 8
     set nend = 5
     set tmax = 14n
     set tref = "$tref20"
+    set iref = "$iref20"
   end
   if $k = 6
     set case = in_step
@@ -181,6 +184,7 @@ foreach k 1 2 3 4 5 6 7 8
     set nend = 7
     set tmax = 1.4n
     set tref = "$tref200"
+    set iref = "$iref200"
   end
   if $k = 7
     set case = ramp_2u
@@ -196,6 +200,7 @@ foreach k 1 2 3 4 5 6 7 8
     set nend = 7
     set tmax = 0.14n
     set tref = "$tref2u"
+    set iref = "$iref2u"
   end
   if $k = 8
     set case = inphase_2u
@@ -211,6 +216,7 @@ foreach k 1 2 3 4 5 6 7 8
     set nend = 7
     set tmax = 0.14n
     set tref = "$tref2u"
+    set iref = "$iref2u"
   end
   if $k > 3
     let tstopv = $tmeas + 1.3 * $nend * $tref
@@ -268,23 +274,25 @@ foreach k 1 2 3 4 5 6 7 8
   let reached = $tlastv >= $tstop * 0.999999
   if $k = 1
     set tref200 = "$&tper"
-    set iref0 = "$&i_b"
+    set iref200 = "$&i_b"
     let period_200n_us = tper * 1e6
     print period_200n_us
   end
   if $k = 2
     set tref2u = "$&tper"
+    set iref2u = "$&i_b"
     let period_2u_ns = tper * 1e9
     print period_2u_ns
   end
   if $k = 3
     set tref20 = "$&tper"
+    set iref20 = "$&i_b"
     let period_20n_us = tper * 1e6
     print period_20n_us
   end
   if $k > 3
     let period_dev_pct = 100 * (tper - $tref) / $tref
-    let iref_dev = abs(i_b - $iref0) / $iref0
+    let iref_dev = abs(i_b - $iref) / $iref
     let iref_drift = abs(i_b - i_a) / (i_b + 1e-15)
     let started = 0
     if reached & (ta > 0) & (tb > ta) & (abs(period_dev_pct) < 5) & (iref_dev < 0.01) & (iref_drift < 0.005) & $decoded

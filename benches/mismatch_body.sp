@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk)
 let tmax = 140f * 2m / 200n
-let tstop = 50n + 9 * 2.6e-13 / 200n
+let tstop = 50n + 8 * 2.6e-13 / 200n
 tran $&tmax $&tstop 0 $&tmax
 wrdata clk.dat v(clk)
 echo "mismatch_point 0 200e-9 $&tmax clk.dat"

@@ -1,0 +1,120 @@
+"""bias_start bench (command): the deck benches/bias_start.sp, its cases in three runs at once.
+
+signoff runs this once for each corner, from the project's root, with SIGNOFF_HEADER,
+SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR. The deck runs its eight cases one after
+another; each start-up case needs only its own EN-started reference, so the cases split
+into three groups that run as three ngspice processes side by side (one thread each):
+
+    1 4 6    ref_200n, ramp_10u, in_step
+    2 7 8    ref_2u, ramp_2u, inphase_2u
+    3 5      ref_20n, ramp_1m
+
+Each group's deck is benches/bias_start.sp with the corner's models, the cells and the
+levels above them in front of its body, and its case loop narrowed to the group. The
+figures that the runs print ("name = value") are printed again here, group by group,
+each start-up case after its "case NAME" line. Exits non-zero when an ngspice run fails
+or stops with an error, or a case is missing.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+DECK = os.path.join(ROOT, "benches", "bias_start.sp")
+LEVELS = ["spice/goolic.spice"]
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+LOOP = "foreach k 1 2 3 4 5 6 7 8"
+GROUPS = {
+    "g200n": ("1 4 6", ["ramp_10u", "in_step"]),
+    "g2u": ("2 7 8", ["ramp_2u", "inphase_2u"]),
+    "g20n": ("3 5", ["ramp_1m"]),
+}
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+TIMEOUT_S = 40 * 60
+
+
+def body_of_deck():
+    """The deck without its title line and its own includes, which the runs replace."""
+    with open(DECK) as handle:
+        lines = handle.read().splitlines()[1:]
+    body = [line for line in lines if not line.lower().startswith(".include")]
+    if sum(line.strip() == LOOP for line in body) != 1:
+        raise RuntimeError(f"{DECK}: no single '{LOOP}' line")
+    return body
+
+
+def write_group(folder, name, cases, header, netlist, body):
+    pdk = os.environ["PDK_ROOT"]
+    work = os.path.join(folder, name)
+    os.makedirs(work, exist_ok=True)
+    lines = [f"GOOLIC bias_start, cases {cases}", header, f".include {netlist}"]
+    lines += [f".include {os.path.join(ROOT, level)}" for level in LEVELS]
+    lines.append(f".include {STDCELLS.replace('$PDK_ROOT', pdk)}")
+    lines += [f"foreach k {cases}" if line.strip() == LOOP else line for line in body]
+    with open(os.path.join(work, "run.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset numdgt=10\n")
+        for model in OSDI:
+            handle.write(f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{model}\n")
+    return work
+
+
+def figures_of(work, expected):
+    """The run's 'case NAME' lines and 'name = value' figures, in order; checks the cases."""
+    with open(os.path.join(work, "run.log")) as handle:
+        log = handle.read().splitlines()
+    errors = [line for line in log if line.lower().startswith("error")]
+    if errors:
+        raise RuntimeError(f"ngspice: {errors[0]}; see {work}/run.log")
+    out, cases = [], []
+    for line in log:
+        if line.startswith("case "):
+            cases.append(line.split()[1])
+            out.append(line)
+        elif FIGURE.match(line):
+            out.append(" = ".join(FIGURE.match(line).groups()))
+    if cases != expected:
+        raise RuntimeError(f"cases {cases} in {work}/run.log, not {expected}")
+    return out
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    body = body_of_deck()
+    runs = {}
+    for name, (cases, _) in GROUPS.items():
+        work = write_group(folder, name, cases, header, netlist, body)
+        log = open(os.path.join(work, "run.log"), "w")
+        runs[name] = (work, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work,
+                                                  stdout=log, stderr=subprocess.STDOUT))
+    failed = []
+    for name, (work, log, process) in runs.items():
+        try:
+            code = process.wait(timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            code = "time-out"
+        log.close()
+        if code != 0:
+            failed.append(f"ngspice failed on group {name} (exit {code}); see {work}/run.log")
+    if failed:
+        raise RuntimeError("; ".join(failed))
+    for name, (work, _, _) in runs.items():
+        print(f"group {name}: {work}")
+        for line in figures_of(work, GROUPS[name][1]):
+            print(line)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, OSError, KeyError, ValueError) as err:
+        print(f"bias_start: {err}", file=sys.stderr)
+        sys.exit(1)

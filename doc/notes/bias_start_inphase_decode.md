@@ -20,9 +20,19 @@ VDD in any of them. With the decode intact at 200 nA the memory was never set ei
 X1, X2 and X3 were below mid-supply together for 2.3 ns but never all below 0.44 V,
 and QN stayed above 1.18 V. At 2 uA the intact decode did set it (QN down to 8 mV).
 
-**Fix.** None in the bench: no start that these benches can set up stays in phase long
-enough for the decode to matter, so the decode stays without a covering test. The
-case stays in bias_start (it shows that the in-phase start with the memory clear ends
-in the normal sequence at every corner), and the finding is open in the design review
-(RV-3). A state that only the decode can break would need a ring whose stages stay
-equal through the in-phase discharge, which is a question for the circuit.
+**Fix.** The case now also asks that the decode set the memory: started needs the
+least QN before the measured window below mid-supply (decode_set), besides the period
+and the reference current. With the decode intact the memory is set at 2 uA (QN down to
+-20 mV at tt, `signoff sim signoff/goolic.toml bias_start --corner tt --schematic`,
+2026-12-26), and the case starts at every corner in the whole run. The same bench on a
+copy of the project with the deliberate test bug tests/faults/set_decode_broken.patch
+(XQS's gate on VSS), `signoff sim signoff/goolic.toml bias_start --corner tt
+--schematic` on 2026-12-26, gives qn_min = 1.186 V, decode_set = 0 and started = 0 for
+inphase_2u, and the row bias_startup is missed; every other case still starts. The
+patch is not a [[fault]] of the whole run: a fault reruns its row at every corner, and
+bias_start is the longest bench but one (about 10 CPU minutes a corner). On the schematic
+because a patch of spice/ifc_core.spice does not reach the extracted core.
+
+A first version of the check wrote `let decode_set = qn_min < vh`; in a .control block
+ngspice reads '<' as input redirection, so decode_set was never made and both runs
+stopped with "no such variable". It is `lt` now.
