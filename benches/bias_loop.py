@@ -1,15 +1,3 @@
-"""Loop-gain bench (command): the reference's loop broken at one gate of the simulated netlist.
-
-signoff runs this once for each corner, from the project's root, with SIGNOFF_HEADER,
-SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR. The ifc_bias subcircuit of that netlist
-is broken at the gate of its PMOS copy on PL (benches/lib/loopgain.py), the whole converter
-is placed around it with EN low and 20 nA in, and an .ac sweep from 1 Hz to 10 GHz gives
-the loop gain v(PL) / v(gate). Prints peak_gain_db (the largest |loop gain| over the
-sweep), peak_freq_hz, dc_gain_db (at 1 Hz), pl_vsg_v (VDD - PL at the operating point)
-and the broken device. Exits non-zero when ngspice fails, the reference has not started,
-or a file is missing.
-"""
-
 import os
 import subprocess
 import sys

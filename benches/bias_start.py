@@ -1,21 +1,3 @@
-"""bias_start bench (command): the deck benches/bias_start.sp, its cases in three runs at once.
-
-signoff runs this once for each corner, from the project's root, with SIGNOFF_HEADER,
-SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR. The deck runs its eight cases one after
-another; each start-up case needs only its own EN-started reference, so the cases split
-into three groups that run as three ngspice processes side by side (one thread each):
-
-    1 4 6    ref_200n, ramp_10u, in_step
-    2 7 8    ref_2u, ramp_2u, inphase_2u
-    3 5      ref_20n, ramp_1m
-
-Each group's deck is benches/bias_start.sp with the corner's models, the cells and the
-levels above them in front of its body, and its case loop narrowed to the group. The
-figures that the runs print ("name = value") are printed again here, group by group,
-each start-up case after its "case NAME" line. Exits non-zero when an ngspice run fails
-or stops with an error, or a case is missing.
-"""
-
 import os
 import re
 import subprocess
@@ -27,7 +9,7 @@ LEVELS = ["spice/goolic.spice"]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 LOOP = "foreach k 1 2 3 4 5 6 7 8"
-GROUPS = {
+GROUPS = {      # each start-up case with its own reference
     "g200n": ("1 4 6", ["ramp_10u", "in_step"]),
     "g2u": ("2 7 8", ["ramp_2u", "inphase_2u"]),
     "g20n": ("3 5", ["ramp_1m"]),

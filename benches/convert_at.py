@@ -1,25 +1,3 @@
-"""The main job: the whole converter at the typical corner, at one input current.
-
-    python3 benches/convert_at.py 200n      (make convert IIN=200n)
-
-Checks that the current is a plain SPICE number (20n, 2u, 1.5e-6, 0; an 'A' may follow)
-within 0 to 4 uA, then runs the convert bench (benches/convert.sp: transistors, the
-counter RTL in d_cosim, three short windows) at the typical corner through `signoff
-sim`, then prints what the bench's post script measured: the clock frequency, each
-window's code and code error, and the code that the product's 32.768 kHz window gives
-(fs_counts), and the CPU time that the run took. The rows that signoff prints beside it
-are judged at 2 uA; at another current they only inform (full_scale then reads
-"missed").
-
-The bench clock is 0.75 of the expected converter clock, counting the current that the
-sensing path's 500 Mohm adds, so the deck's windows of 10 bench-clock cycles hold about
-14 converter edges and its three windows with their gaps last about 80 converter periods
-at any current. The time step is bound to the ramp slope, so every current costs about
-the same (3-4 CPU seconds a period on the extracted core). At 0 A the bench clock of 2 uA is kept, and
-the ring makes no whole period in the run. Exits 2 on a malformed current, 1 when the
-simulation or its measurement fails.
-"""
-
 import glob
 import os
 import re

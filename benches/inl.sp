@@ -1,9 +1,4 @@
 GOOLIC inl: frequency at seven log-spaced currents, 20 nA to 2 uA, INL after an end-point fit
-* Whole converter as transistors. For each current the input settles with EN low (the
-* operating point is solved parked), EN rises through 1 kohm with a 1 ns edge, and CLK is
-* written for the post script (benches/lib/post_inl.py), which averages at least 20 whole
-* periods after the first two edges and fits the end points.
-* Time step bounded by the ramp slope: max step = C x 3 mV / I, C = 140 fF (doc/notes/timestep_study.md).
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -11,15 +6,19 @@ GOOLIC inl: frequency at seven log-spaced currents, 20 nA to 2 uA, INL after an 
 .param ten=50n
 
 vdd vdd 0 {vdd}
-* Sensing path: the sensed current, with the source's 500 Mohm and 2 pF.
+
+* SENSING PATH
 isense iin 0 {iin}
 rsense iin 0 500meg
 csense iin 0 2p
-* EN with a real edge through a source resistance.
+
+* EN
 ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren en_src en 1k
+
 xdut vdd 0 iin en clk goolic
-* CLK load: the counter's clock pin (a kit buffer, on its own supply) and 50 fF of wiring.
+
+* CLK LOAD
 vddl vddl 0 {vdd}
 xload clk_pin clk vddl 0 sg13g2_buf_2
 cwire clk 0 50f
@@ -28,6 +27,8 @@ cwire clk 0 50f
 set wr_singlescale
 set wr_vecnames
 save v(clk)
+
+* CURRENTS
 let cur = vector(7)
 let cur[0] = 20n
 let cur[1] = 43.09n
@@ -36,10 +37,10 @@ let cur[3] = 200n
 let cur[4] = 430.9n
 let cur[5] = 928.3n
 let cur[6] = 2u
-* From 2 uA down. The first point runs 26 periods of 130 ns scaled to the current (about
-* 28 at slow, 42 at fast); each later one stops 27 of its predicted periods after EN, the
-* prediction being the last point's frequency (10 periods from its 3rd CLK rise) scaled
-* by the current and by 0.97 (f/I rises towards low currents, so it errs long).
+
+* SWEEP, HIGHEST CURRENT FIRST
+* Each later point stops 27 predicted periods after EN. The prediction is scaled by 0.97
+* to err long, because f/I rises towards low currents.
 let k = 6
 set fev = 0
 set cprev = 0
@@ -58,6 +59,8 @@ while k >= 0
   set kk = $&k
   wrdata inl_{$kk}.dat v(clk)
   echo "inl_point $kk $&c $&tmax inl_{$kk}.dat"
+
+  * frequency of this point, for the next one's prediction
   let vh = vecmax(v(clk)) / 2
   meas tran ta when v(clk)=$&vh rise=3
   meas tran tb when v(clk)=$&vh rise=13

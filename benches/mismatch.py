@@ -1,23 +1,3 @@
-"""Mismatch bench (command): one fixed-seed sample against its corner's nominal, at 200 nA.
-
-signoff runs this once for each corner and sample, from the project's root, with
-SIGNOFF_HEADER (the corner's models; in a sample, the kit's *_mismatch sections and the
-seed), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR. The nominal is the same header
-with '_mismatch' taken out of the section names, and the same netlist. Both decks are
-benches/mismatch_body.sp behind the models, the cells and the levels above them.
-
-The nominal deck is the same for every sample of a corner but for its seed line and its
-comment, which the nominal sections do not read. It runs once a run: the first sample to
-take the lock simulates it in nominal_KEY/ beside the samples' folders (which signoff
-empties at the start of every run), KEY being a hash of the deck with the seed taken out
-and of every file it includes; the other samples read its frequency from there, and each
-prints the folder as nominal_folder.
-
-Prints oscillates (1 when the sample's ring gives at least 5 whole periods), f_mhz (the
-sample's frequency), f_nominal_mhz and dev_pct = |f - f_nominal| / f_nominal x 100.
-Exits non-zero when ngspice fails or a file is missing.
-"""
-
 import fcntl
 import hashlib
 import os
@@ -93,6 +73,7 @@ def nominal_key(header, netlist):
 
 def nominal_frequency(folder, header, netlist):
     """The corner's nominal frequency, simulated by the first sample that asks for it."""
+    # Beside the samples' folders, which signoff empties at the start of every run.
     cache = os.path.join(os.path.dirname(os.path.abspath(folder)),
                          "nominal_" + nominal_key(header, netlist))
     os.makedirs(cache, exist_ok=True)

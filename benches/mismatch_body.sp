@@ -1,23 +1,30 @@
-* Body of the mismatch bench's two decks (benches/mismatch.py puts the corner's models,
-* the cells and the levels above them in front): 200 nA settled parked, EN rises, CLK is
-* written for at least 5 whole periods after the first two edges.
 .param iin=200n
 .param ten=50n
+
 vdd vdd 0 {vdd}
+
+* SENSING PATH
 isense iin 0 {iin}
 rsense iin 0 500meg
 csense iin 0 2p
+
+* EN
 ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren en_src en 1k
+
 xdut vdd 0 iin en clk goolic
+
+* CLK LOAD
 vddl vddl 0 {vdd}
 xload clk_pin clk vddl 0 sg13g2_buf_2
 cwire clk 0 50f
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk)
 let tmax = 140f * 2m / 200n
+* 8 nominal periods after EN
 let tstop = 50n + 8 * 2.6e-13 / 200n
 tran $&tmax $&tstop 0 $&tmax
 wrdata clk.dat v(clk)

@@ -1,10 +1,4 @@
 GOOLIC power: supply current at 2 uA input, less the input current, running and parked
-* Whole converter as transistors at the corner's supply. The input settles parked, EN
-* rises at 1 us, and the post script (benches/lib/post_power.py) averages the supply
-* current over 20 whole CLK periods after the first four edges, and from 0.5 to 0.9 us
-* while parked; from each it subtracts the current drawn by the sensing path (measured
-* through vmeas). The CLK load's kit buffer is on its own supply, so the counter is
-* excluded; the 50 fF of wiring is charged by the IP's buffer and counts.
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -12,14 +6,22 @@ GOOLIC power: supply current at 2 uA input, less the input current, running and 
 .param ten=1u
 
 vdd vdd 0 {vdd}
-* Sensing path, measured where it leaves the IP.
+
+* SENSING PATH
+* measured where it leaves the IP
 vmeas iin iin_s 0
 isense iin_s 0 {iin}
 rsense iin_s 0 500meg
 csense iin_s 0 2p
+
+* EN
 ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren en_src en 1k
+
 xdut vdd 0 iin en clk goolic
+
+* CLK LOAD
+* The buffer's own supply keeps the counter out of the IP's current.
 vddl vddl 0 {vdd}
 xload clk_pin clk vddl 0 sg13g2_buf_2
 cwire clk 0 50f
@@ -29,6 +31,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) i(vdd) i(vmeas)
 let tmax = 140f * 3m / 2u
+* 27 periods after EN
 let tstop = 1u + 27 * 2.6e-13 / 2u
 tran $&tmax $&tstop 0 $&tmax
 wrdata power.dat v(clk) v(en) i(vdd) i(vmeas)

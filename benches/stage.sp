@@ -1,27 +1,4 @@
 GOOLIC stage: loop delay, trip overshoot, ramp start level, cap residual and mirror headroom at 2 uA
-* Whole converter with the extracted core; a schematic replica stage on its own ifc_bias
-* gives the static threshold V_T (DC sweep of IN, X through VDD/2 falling). One settled
-* cycle of stage 2 (IN = RAMP1) and stage 3, the one whose RAMP1 crossing precedes the
-* sixth CLK rise, is measured:
-*   vt_mv             static V_T (schematic replica, DC)
-*   slope_mv_ns       RAMP1's slope 3 ns to 1 ns before it crosses V_T
-*   t_trip_ns         RAMP1 rising through V_T -> Y2 rising through VDD/2
-*   t_d_ns            RAMP1 rising through V_T -> Y3 falling through VDD/2, which releases
-*                     RAMP3: the loop delay of one stage
-*   overshoot_mv      RAMP1 when X2 falls through VDD/2, less V_T
-*   t_overshoot_ns    overshoot_mv / slope_mv_ns: the overshoot's share of t_d
-*   ramp_start_mv     RAMP3 at its release, extrapolated back from its slope 2-12 ns later
-*   rc_ns             ramp_start_mv over RAMP3's slope: the delay that R_comp C buys back
-*   residual_ns       t_d_ns - rc_ns, the loop delay left uncompensated at 2 uA
-*   cap_residual_mv   voltage across C3 (RAMP3 - bottom plate) at the release
-*   v_sd_min_mv       VDD - RAMP1 when X2 falls: the least V_SD of mirror copy O1 while its
-*                     ramp times (0 to V_T plus the overshoot)
-*   iin_excursion_mv  IIN at the next crossing (RAMP3 rising through V_T, which ends
-*                     RAMP1's hold), less IIN at the parked operating point
-*   ramp_peak_mv      RAMP1's highest value in its hold, up to that crossing
-*   f_mhz             CLK frequency over 5 whole periods
-* The extracted netlist is flat: a net inside a stage is xsK_NET (xs3_bp).
-* Time step: max 20 ps (C x 2 mV / I = 140 ps).
 .include $ROOT/spice/ifc_stage.spice
 .include $ROOT/spice/goolic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -30,17 +7,24 @@ GOOLIC stage: loop delay, trip overshoot, ramp start level, cap residual and mir
 .param ten=50n
 
 vdd vdd 0 {vdd}
-* Sensing path: the sensed current, with the source's 500 Mohm and 2 pF.
+
+* SENSING PATH
 isense iin 0 {iin}
 rsense iin 0 500meg
 csense iin 0 2p
+
+* EN
 ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren en_src en 1k
+
 xdut vdd 0 iin en clk goolic
+
+* CLK LOAD
 vddl vddl 0 {vdd}
 xload clk_pin clk vddl 0 sg13g2_buf_2
 cwire clk 0 50f
-* Replica stage for the static V_T, on its own reference; IN from a DC source.
+
+* REPLICA STAGE FOR THE STATIC V_T
 xbr vdd 0 plr ifc_bias
 vinr inr 0 0
 irr vdd rampr 2u
@@ -48,14 +32,20 @@ xrep vdd 0 inr rampr xr yr ydr plr 0 vdd ifc_stage
 
 .control
 set num_threads=1
+
+* STATIC V_T
 dc vinr 0.1 0.8 0.0005
 let vh = 0.5 * v(vdd)[0]
 meas dc vt find v(inr) when v(xr)=$&vh fall=1
 let vt_mv = vt * 1000
 print vt_mv
-* vectors stay in the dc plot: carry V_T over as a variable
+* V_T stays in the dc plot, so it is carried over to the transient as a variable.
 set vts = $&vt
+
+* SETTLED CYCLE
+* The extracted netlist is flat, so a net inside a stage is xsK_NET.
 save v(clk) v(vdd) v(iin) v(xdut.xcore.ramp1) v(xdut.xcore.x2) v(xdut.xcore.y2) v(xdut.xcore.ramp2) v(xdut.xcore.y3) v(xdut.xcore.ramp3) v(xdut.xcore.xs3_bp)
+* 20 ps steps, finer than C x 2 mV / I (140 ps)
 tran 20p 1.0u 0 20p
 let vh = 0.5 * v(vdd)[0]
 let vt = $vts
@@ -63,8 +53,10 @@ meas tran e2 when v(clk)=$&vh rise=2
 meas tran e7 when v(clk)=$&vh rise=7
 let f_mhz = 5 / (e7 - e2) / 1e6
 print f_mhz
-* the cycle that ends in the 6th CLK rise: a kick from the trip can take RAMP1 back
-* through V_T, so its last rising crossing before that edge is taken
+
+* TRIP AND LOOP DELAY
+* Take RAMP1's last rising crossing before the 6th CLK rise, because a kick from the trip
+* can take RAMP1 back through V_T.
 meas tran e6 when v(clk)=$&vh rise=6
 let tw = e6 - 20n
 meas tran t0 when v(xdut.xcore.ramp1)=$&vt rise=last from=$&tw to=$&e6
@@ -82,6 +74,8 @@ let t_d_ns = (ty3 - t0) * 1e9
 let overshoot_mv = (r1x - vt) * 1000
 let t_overshoot_ns = overshoot_mv / slope_mv_ns
 print slope_mv_ns t_trip_ns t_d_ns overshoot_mv t_overshoot_ns
+
+* RAMP START AND CAP RESIDUAL
 let ta = ty3 + 2n
 let tb = ty3 + 12n
 meas tran ra find v(xdut.xcore.ramp3) at=$&ta
@@ -94,6 +88,8 @@ meas tran r3r find v(xdut.xcore.ramp3) at=$&ty3
 meas tran b3r find v(xdut.xcore.xs3_bp) at=$&ty3
 let cap_residual_mv = (r3r - b3r) * 1000
 print ramp_start_mv cap_residual_mv
+
+* MIRROR HEADROOM AND INPUT KICK
 let t3x = -1
 let iinx = -1
 let r1p = -1

@@ -1,5 +1,5 @@
+// EN sequence of the startup bench, timed from the ring's own CLK edges.
 `timescale 1ns / 1ps
-// EN of the startup bench: a long park, then EN-low pulses placed from the ring's own CLK edges.
 module startup_enable (
   input  logic clk,
   output logic en,
@@ -19,14 +19,14 @@ module startup_enable (
     en = 1'b0;
     done = 1'b0;
 
-    // long park, then the settled period over CLK edges 2 to 6
+    // long park and settled period
     #SETTLE_NS en = 1'b1;
     repeat (2) @(posedge clk);
     start_ns = $realtime;
     repeat (4) @(posedge clk);
     period_ns = ($realtime - start_ns) / 4.0;
 
-    // each case starts on the second CLK rise after the previous restart
+    // pulses, each on the second CLK rise after the previous restart
     for (int w = 0; w < WIDTHS; w++) begin
       for (int p = 0; p < PHASES; p++) begin
         if (p < PHASES - 1) begin

@@ -1,22 +1,7 @@
-"""Measurements of the converter's benches: frequency, INL, code error, full-scale code.
-
-Product code: every figure that a bench prints from a waveform goes through here.
-Each function refuses input it cannot measure (MeasureError) rather than return a
-zero or a guess: an empty or ragged file, a non-number, time that does not rise,
-too few whole periods, a step coarser than the bench promised.
-
-    frequency   f = (N - 1) / (t_N - t_1) over N like-edge crossings, whole periods only
-    INL         max |f_k - (f_1 + (I_k - I_1) (f_n - f_1) / (I_n - I_1))| / f_n, end-point fit
-    code error  |code_w - f T_window| for each window w, T_window the bench's own window
-    full scale  f(I_FS) x WINDOW_CYCLES / 32768 Hz, the code of the product's window
-                (WINDOW_CYCLES: the RTL's default)
-    start-up    (second CLK rise after an EN rise - that EN rise) / settled period
-"""
-
 import math
 import re
 
-F_REF_PRODUCT = 32768.0  # Hz, the product's bench clock (architecture: goolic_counter)
+F_REF_PRODUCT = 32768.0  # Hz, the product's bench clock
 STEP_SLACK = 1e-3        # ngspice may end a run on a step a few ppm over its bound
 
 
@@ -35,12 +20,7 @@ def _number(text, where):
 
 
 def read_wrdata(path):
-    """Read an ngspice wrdata file of one scale and one or more vectors.
-
-    Accepts 'set wr_singlescale' files (t v1 v2 ...) and the default layout of
-    (t v1 t v2 ...) pairs, with or without a 'set wr_vecnames' header line.
-    Returns (t, [v1, v2, ...]) as lists of floats.
-    """
+    """(t, [v1, v2, ...]) from an ngspice wrdata file, single-scale or in (t, v) pairs."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -95,14 +75,10 @@ def crossings(t, v, level, edge="rise"):
 
 
 def mean_frequency(t, v, level, edge="rise", skip=2, min_periods=20, max_step=None):
-    """Frequency averaged over whole periods: (N - 1) / (t_last - t_first).
-
-    skip drops the first crossings (start-up); at least min_periods whole periods
-    must follow. With max_step, the waveform's largest time step must not exceed
-    it (the bench's bound from the ramp slope), else the edges are not resolved.
-    """
+    """Frequency over the whole periods after the first skip crossings."""
     if min_periods < 1:
         raise MeasureError("min_periods must be at least 1")
+    # A step over the bench's bound leaves the edges unresolved.
     if max_step is not None:
         widest = max(t[k] - t[k - 1] for k in range(1, len(t)))
         if widest > max_step * (1.0 + STEP_SLACK):
@@ -241,11 +217,7 @@ def log_points(lo, hi, count):
 
 
 def read_points(log_path, tag, count):
-    """The 'TAG INDEX VALUE MAX_STEP FILE' lines that a sweeping deck echoes into its log.
-
-    Returns [(value, max_step, file)] for indices 0..count-1; a missing, repeated or
-    garbled line is an error.
-    """
+    """[(value, max_step, file)] from the 'TAG INDEX VALUE MAX_STEP FILE' lines of a log."""
     points = {}
     try:
         with open(log_path) as handle:
@@ -319,16 +291,7 @@ def check_step(t, max_step):
 
 
 def first_period_ratios(t, clk, en, done, pulses, release_max, settle_edges=6):
-    """First-period ratios of a start-up sequence: a long park, then EN-low pulses.
-
-    pulses lists the (width in s, phase) of every EN-low pulse in order; a phase is a
-    share of the period after the last CLK rise, or RELEASE for a pulse that starts
-    within release_max after a CLK fall. The settled period is the mean over CLK rises
-    2 to settle_edges after the first EN rise; each pulse must start after exactly the
-    second CLK rise of the previous restart (the settle_edges-th for the first one).
-    Every restart needs two CLK rises before the next pulse, and DONE must rise after
-    the last of them. Returns (period, ratios), the long park's ratio first.
-    """
+    """(settled period, first-period ratios) of a long park and the EN-low pulses after it."""
     if not len(t) == len(clk) == len(en) == len(done):
         raise MeasureError("time, CLK, EN and DONE differ in length")
     swing = max(clk) - min(clk)

@@ -1,12 +1,3 @@
-"""Loop gain of the self-biased reference: one gate of its loop broken in the simulated netlist.
-
-break_gate() rewrites one subcircuit of a SPICE netlist: the one MOS whose gate is on the
-given net and whose drain is elsewhere gets its gate on a new node, driven at AC through
-a 1 F capacitor and held at the net's DC level through a 1 GH inductor, so the operating
-point is that of the closed loop; a replica of the device (its own line, drain on a
-follower of the drain net) keeps the net's load. The loop gain is then v(net) / v(gate).
-"""
-
 import math
 import re
 
@@ -31,12 +22,7 @@ def _logical_lines(text):
 
 
 def break_gate(netlist, subckt, net, device_kind="pmos"):
-    """The netlist with the subcircuit's loop broken at the gate on `net` (see the module).
-
-    Returns (new netlist, name of the broken device). The subcircuit must stand once, and
-    exactly one MOS of `device_kind` in it must have its gate on `net` and its drain
-    elsewhere.
-    """
+    """(netlist, broken device) with the subcircuit's loop broken at the gate on `net`."""
     lines = _logical_lines(netlist)
     starts = [k for k, line in enumerate(lines)
               if re.match(rf"\s*\.subckt\s+{re.escape(subckt)}(\s|$)", line, re.I)]
@@ -67,10 +53,10 @@ def break_gate(netlist, subckt, net, device_kind="pmos"):
     rest = " ".join(fields[5:])
     broken = [
         f"{name} {drain} {GATE} {source} {bulk} {rest}",
-        f"{name}_load {DRAIN} {gate} {source} {bulk} {rest}",
+        f"{name}_load {DRAIN} {gate} {source} {bulk} {rest}",     # replica keeps the net's load
         f"e{name}_load {DRAIN} 0 {drain} 0 1",
-        f"l{name}_break {gate} {GATE} 1e9",
-        f"c{name}_break {GATE} {SOURCE} 1",
+        f"l{name}_break {gate} {GATE} 1e9",     # 1 GH holds the gate at the net's DC level
+        f"c{name}_break {GATE} {SOURCE} 1",     # 1 F drives it at AC
         f"v{name}_break {SOURCE} 0 dc 0 ac 1",
     ]
     body = body[:found[0]] + broken + body[found[0] + 1:]

@@ -1,25 +1,3 @@
-"""Post script of the convert bench: the counter's code of each window against f x window.
-
-Reads convert.dat (time, v(clk), v(clkref), v(rstn), v(code), v(valid)) and run.log from
-the run folder.
-- Bench window: the deck compiles the counter with its own window length and echoes it
-  ('convert_window N' in run.log); a missing or garbled line fails. The counter's other
-  constants (gap, read and clear times) and the product's window (the default of
-  WINDOW_CYCLES) are read from the RTL.
-- Reads: counted in bench-clock edges from the release of the counter's reset, the first
-  read falls on the edge that the window length predicts, and VALID must first rise
-  there (else the counter ran another window than the deck says, and nothing is
-  judged); the k-th read follows k window periods later. Each read's code and VALID are
-  sampled half a bench-clock cycle after its edge. Every change of the code must fall
-  on a read, every code must be a whole 16-bit number (an unknown bit reads 0.5 V), and
-  VALID must be high.
-- f_CLK: CLK's rising edges at mid-swing, averaged over every whole period after the
-  first SKIP_EDGES edges (ring start-up).
-Prints code_err for each window, fs_mhz, and fs_counts = f_CLK x WINDOW_CYCLES / 32768 Hz.
-A CLK with no whole period in the run (0 A) gives no frequency: the script says so, with
-the run's length, prints the codes it read, and prints no figure.
-"""
-
 import os
 import sys
 
@@ -77,12 +55,7 @@ def value_at(t, y, time):
 
 
 def first_read_edge(edges, t_ref, t_release, window, timing):
-    """Index of the bench-clock edge that makes the counter's first read.
-
-    The reset synchroniser lets the sequencer go on the second edge after the release,
-    in its clear phase (window + clear); the window opens gap - clear edges later and
-    is read window + read edges after it opens.
-    """
+    """Index of the bench-clock edge that makes the counter's first read."""
     gap, read, clear = timing
     after = [k for k, edge in enumerate(edges) if edge > t_release]
     if not after:
@@ -91,6 +64,8 @@ def first_read_edge(edges, t_ref, t_release, window, timing):
     nearest = min(abs(edge - t_release) for edge in edges)
     if nearest < EDGE_MARGIN * t_ref:
         raise ifcmeas.MeasureError("the counter's reset is released on a bench-clock edge")
+    # The sequencer starts on the second edge after the release, in its clear phase. The
+    # window opens gap - clear edges later and is read window + read edges after that.
     return first + 1 + (gap - clear) + window + read
 
 

@@ -1,10 +1,3 @@
-"""Post script of the inl bench: frequency at each current, INL after an end-point fit.
-
-Reads the 'inl_point INDEX CURRENT MAX_STEP FILE' lines that benches/inl.sp echoes into
-run.log, and the CLK waveform of each, in the run folder ($SIGNOFF_DIR). Prints f_mhz_<k>
-at each current and inl_pct; exits non-zero when a point is missing or unmeasurable.
-"""
-
 import os
 import sys
 

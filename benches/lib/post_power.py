@@ -1,11 +1,3 @@
-"""Post script of the power bench: supply current less the input current, running and parked.
-
-Reads power.dat (time, v(clk), v(en), i(vdd), i(vmeas)) from the run folder. Running: the
-average from the 5th to the 25th rising CLK edge. Parked: the average from half-way to
-90 % of the time before EN first rises. Prints idd_ua and idd_parked_ua, the IP's supply
-current excluding the input current, and f_mhz.
-"""
-
 import os
 import sys
 

@@ -1,19 +1,10 @@
-"""Post script of the startup bench: first-period ratio after a long park and each EN-low pulse.
-
-Reads the 'startup_point 0 T_STOP MAX_STEP FILE' line that benches/startup.sp echoes into
-run.log and the waveform it names (time, v(clk), v(en), v(done)). Every pulse must have
-the width and ring phase of the table below (the one that benches/startup_enable.sv
-plays), every restart must give two CLK rises and the sequence must finish; anything
-else exits non-zero. Prints period_us, then a case line and first_period_ratio for each
-case, then cases.
-"""
-
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ifcmeas  # noqa: E402
 
+# Must match the sequence that benches/startup_enable.sv plays.
 WIDTHS = (2e-9, 5e-9, 10e-9, 20e-9, 0.1e-6, 1e-6, 5e-6)
 PHASES = (1 / 6, 1 / 2, 5 / 6, ifcmeas.RELEASE)
 PULSES = [(width, phase) for width in WIDTHS for phase in PHASES]

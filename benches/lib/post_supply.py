@@ -1,10 +1,3 @@
-"""Post script of the supply bench: frequency at 200 nA on each supply, and its shift.
-
-Reads the 'supply_point INDEX VDD MAX_STEP FILE' lines that benches/supply.sp echoes into
-run.log and each CLK waveform. Prints f_mhz_<k> and
-shift_pct = (largest - smallest frequency) / frequency at 1.20 V x 100.
-"""
-
 import os
 import sys
 

@@ -41,7 +41,7 @@ integration, not by RC delay.
 | `spice/ifc_outbuf.spice` | EN-gated output buffer for 50 fF and the counter's clock pin |
 | `spice/goolic.spice` | analog top: core, reference and buffer |
 | `rtl/goolic_counter.sv` | window of WINDOW_CYCLES (default 96) bench-clock cycles, two-flop synchronisers, 16-bit Gray-coded saturating counter, EN-qualified VALID |
-| `benches/` | ngspice decks and command benches, one for each row, and the startup bench's EN sequence (`startup_enable.sv`); `benches/lib/` the measurement code (frequency, INL, code error, full-scale code, first-period ratio, loop gain) |
+| `benches/` | ngspice decks and command benches, one for each row, and the startup bench's EN sequence (`startup_enable.sv`); `benches/lib/` the measurement code (frequency, INL, code error, full-scale code, first-period ratio, loop gain). `doc/benches.rst` describes each bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review (`design_review.rst`) and design notes (`notes/`) |
 
