@@ -371,7 +371,7 @@ PARK_PMOS = [
     ("XR3P", 1, 0.13, "R", "Y3B", "RB"),
     ("XRIP", 0.5, 0.13, "VDD", "R", "RN"),
     ("XQR", 0.5, 0.13, "QN", "RN", "QE"),
-    ("XQRE", 0.5, 0.13, "VDD", "ENB", "QE"),
+    ("XQRE", 0.15, 8, "VDD", "ENB", "QE"),
     ("XENP", 0.5, 0.13, "VDD", "EN", "ENB"),
     ("XP1P", 0.5, 0.13, "VDD", "QN", "PARK"),
     ("XP2P", 0.5, 0.13, "VDD", "EN", "PARK"),

@@ -33,9 +33,11 @@ XRIN RN R VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XQS  QN S VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; set: < 0.1 ns
 XQE  QN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; EN low sets it too
 XQR  QN RN QE VDD sg13_lv_pmos w=0.5u l=0.13u     ; clear in the parked pattern...
-XQRE QE ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; ...and only with EN high
+XQRE QE ENB VDD VDD sg13_lv_pmos w=0.15u l=8u    ; ...only with EN high, and slowly
 XQL  QN PL VDD VDD sg13_lv_pmos w=0.15u l=10u     ; ~15 nA, 1/130 of a PL unit: a set decays in ~1 us
 XCQ  QN VSS cap_cmim w=4u l=4u                    ; 24 fF
+* XQRE takes ~30 ns to clear QN, so PARK outlasts 5 R_comp C even when an EN-low glitch
+* lands while the ring already stands in the parked pattern; RAMP1 then restarts empty.
 XENP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
