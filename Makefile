@@ -55,18 +55,24 @@ test: build/rtl/goolic_counter_smoke.vvp build/rtl/goolic_counter_smoke_bench.vv
 	vvp -n build/rtl/goolic_counter_smoke_bench.vvp
 
 # Every configuration at once, each with its own log; each log is printed as its run
-# ends, with its wall time, and the target fails if any run fails.
-check: rtl test layout rules
+# ends, with its wall time, and the target fails if any run fails. The own tests and rule
+# checks run beside them. The converter's configuration holds the long benches, so the
+# others run at the lowest priority and take the cores that it leaves idle.
+MAIN_CONFIG := signoff/goolic.toml
+
+check: rtl layout
 	@[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/" >&2; exit 1; }
 	@mkdir -p build/check; declare -A logs; \
 	for config in $(CONFIGS); do \
 	  log=build/check/$$(basename $$config .toml).log; \
-	  ( start=$$(date +%s); signoff run $$config > $$log 2>&1; status=$$?; \
+	  if [ "$$config" = "$(MAIN_CONFIG)" ]; then niceness=0; else niceness=19; fi; \
+	  ( start=$$(date +%s); nice -n $$niceness signoff run $$config > $$log 2>&1; status=$$?; \
 	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s, exit $$status" >> $$log; \
 	    exit $$status ) & \
 	  logs[$$!]=$$log; \
 	done; \
 	status=0; \
+	$(MAKE) --no-print-directory test rules PYTHON=$(PYTHON) || status=1; \
 	while [ $${#logs[@]} -gt 0 ]; do \
 	  wait -n -p done $${!logs[@]} || status=1; \
 	  echo "== $${logs[$$done]}"; cat $${logs[$$done]}; unset "logs[$$done]"; \

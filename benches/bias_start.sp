@@ -68,7 +68,7 @@ foreach k 1 2 3 4 5 6 7 8
     set tmeas = 3u
     set nmid = 4
     set nend = 7
-    set tmax = 1.4n
+    set tmax = 2.1n
     set tstop = 13u
   end
   if $k = 2
@@ -83,7 +83,7 @@ foreach k 1 2 3 4 5 6 7 8
     set tmeas = 0.5u
     set nmid = 4
     set nend = 7
-    set tmax = 0.14n
+    set tmax = 0.21n
     set tstop = 1.5u
   end
   if $k = 3
@@ -113,7 +113,7 @@ foreach k 1 2 3 4 5 6 7 8
     set tmeas = 16u
     set nmid = 4
     set nend = 7
-    set tmax = 1.4n
+    set tmax = 2.1n
     set tref = "$tref200"
     set iref = "$iref200"
   end
@@ -145,7 +145,7 @@ foreach k 1 2 3 4 5 6 7 8
     set tmeas = 18u
     set nmid = 4
     set nend = 7
-    set tmax = 1.4n
+    set tmax = 2.1n
     set tref = "$tref200"
     set iref = "$iref200"
   end
@@ -161,7 +161,7 @@ foreach k 1 2 3 4 5 6 7 8
     set tmeas = 3.5u
     set nmid = 4
     set nend = 7
-    set tmax = 0.14n
+    set tmax = 0.21n
     set tref = "$tref2u"
     set iref = "$iref2u"
   end
@@ -177,7 +177,7 @@ foreach k 1 2 3 4 5 6 7 8
     set tmeas = 0.5u
     set nmid = 4
     set nend = 7
-    set tmax = 0.14n
+    set tmax = 0.21n
     set tref = "$tref2u"
     set iref = "$iref2u"
   end

@@ -39,8 +39,8 @@ let cur[5] = 928.3n
 let cur[6] = 2u
 
 * SWEEP, HIGHEST CURRENT FIRST
-* Each later point stops 27 predicted periods after EN. The prediction is scaled by 0.97
-* to err long, because f/I rises towards low currents.
+* Each later point stops 25.5 predicted periods after EN. The prediction is scaled by 0.98
+* to err long, because f/I rises towards low currents (at most 0.6 % the other way seen).
 let k = 6
 set fev = 0
 set cprev = 0
@@ -51,9 +51,9 @@ while k >= 0
   let tmax = 140f * 3m / c
   let fe = $fev
   if fe > 0
-    let tstop = 51n + 26.5 / (0.97 * fe * c / $cprev)
+    let tstop = 51n + 25 / (0.98 * fe * c / $cprev)
   else
-    let tstop = 50n + 26 * 2.6e-13 / c
+    let tstop = 50n + 26 * 2.4e-13 / c
   end
   tran $&tmax $&tstop 0 $&tmax
   set kk = $&k

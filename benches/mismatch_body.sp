@@ -23,7 +23,7 @@ cwire clk 0 50f
 set wr_singlescale
 set wr_vecnames
 save v(clk)
-let tmax = 140f * 2m / 200n
+let tmax = 140f * 3m / 200n
 * 8 nominal periods after EN
 let tstop = 50n + 8 * 2.6e-13 / 200n
 tran $&tmax $&tstop 0 $&tmax

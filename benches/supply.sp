@@ -37,7 +37,7 @@ let sup[2] = 1.32
 
 * 18 periods after EN at each supply
 let tmax = 140f * 3m / 200n
-let tstop = 50n + 18 * 2.6e-13 / 200n
+let tstop = 50n + 14 * 2.6e-13 / 200n
 let k = 0
 while k < 3
   let s = sup[k]

@@ -85,11 +85,11 @@ Time step
 
 The transient's largest step is tied to the ramp slope, max step = k x C x 1 mV / I with
 C = 140 fF, so a ramp moves at most k mV between time points. We use k = 3 in the
-convert, inl, supply and power benches (0.21 ns at 2 uA). It is the largest bound that
-moved f by less than 0.05 % and never stopped the solver from 20 nA to 4 uA at the three
-corners (note "Time-step study: frequency against the transient's step bound",
-doc/notes/timestep_study.md). The startup, bias_start, mismatch and core benches use
-k = 2. 0 A is bounded as 20 nA. Because the bound scales with 1/I, every current costs
+convert, inl, supply, power, mismatch and bias_start benches (0.21 ns at 2 uA). It is the
+largest bound that moved f by less than 0.05 % and never stopped the solver from 20 nA to
+4 uA at the three corners (note "Time-step study: frequency against the transient's step
+bound", doc/notes/timestep_study.md). The startup and core benches use k = 2. 0 A is
+bounded as 20 nA. Because the bound scales with 1/I, every current costs
 about the same number of time points a period.
 
 Stop times are sized from 2.6e-13 s A a period (130 ns at 2 uA), which covers the slow
@@ -226,11 +226,13 @@ FILE`` line in the log.
 
 We run the points from 2 uA down, so that each stop time can be predicted.
 
-- The first point runs 26 periods of 130 ns scaled to the current (about 28 periods at
-  slow and 42 at fast).
-- Each later point stops 27 of its predicted periods after EN. The prediction is the last
-  point's frequency (10 periods from its 3rd CLK rise), scaled by the current and by
-  0.97. f/I rises towards low currents, and the factor makes the prediction err long.
+- The first point runs 26 periods of 120 ns (about 25 periods at slow, 31 at tt and 39
+  at fast). The post script needs about 22.4 of them.
+- Each later point stops 25.5 of its predicted periods after EN. The prediction is the
+  last point's frequency (10 periods from its 3rd CLK rise), scaled by the current and by
+  0.98. f/I rises towards low currents, by 0.1 to 4.8 % from one point to the next in the
+  whole run of 2026-12-26, except two steps of 0.12 and 0.55 % the other way (fast at
+  1.0 V), and the factor makes the prediction err long.
 
 The post script (benches/lib/post_inl.py) reads the points and their waveforms in the
 run folder ($SIGNOFF_DIR). It averages at least 20 whole periods after the first two
@@ -254,11 +256,12 @@ The supply bench runs the whole converter at 200 nA on 1.08, 1.20 and 1.32 V, at
 corner's process and temperature, so it sweeps the specification's whole supply range
 itself. EN follows the swept supply, and the CLK load's buffer sits on it too. At each
 supply the input settles parked, EN rises at 50 ns, and CLK is written with a
-``supply_point INDEX VDD MAX_STEP FILE`` line in the log. The transient runs 18 periods
-of 1.3 us, about 24 whole periods at tt, 20 at slow and 29 at fast.
+``supply_point INDEX VDD MAX_STEP FILE`` line in the log. The transient runs 14 periods
+of 1.3 us, about 19 whole periods at tt, 15 at slow and 24 at fast.
 
-The post script (benches/lib/post_supply.py) averages at least 10 whole periods at each
-supply.
+The post script (benches/lib/post_supply.py) averages at least 8 whole periods at each
+supply, after the first two edges. A ring whose start-up fault makes it 25 % slower
+still gives 9.
 
 .. list-table:: Printed figures
    :header-rows: 1
@@ -453,8 +456,8 @@ A start-up case is started when all of these hold:
      - inphase_2u only, the lowest QN before the window and whether it fell below
        mid-supply
 
-The step is at most C x 2 mV / I with C = 140 fF, which is 14 ns at 20 nA, 1.4 ns at
-200 nA and 0.14 ns at 2 uA. The 1 ms ramp runs at 20 nA, where that bound allows 14 ns
+The step is at most C x 3 mV / I with C = 140 fF, which is 21 ns at 20 nA, 2.1 ns at
+200 nA and 0.21 ns at 2 uA. The 1 ms ramp runs at 20 nA, where that bound allows 14 ns
 steps over its 1 ms. At 200 nA the case alone took about 15 CPU minutes. The deck takes
 9-12 CPU minutes a corner, of which ramp_1m takes 4.5.
 

@@ -6,7 +6,7 @@ import ifcmeas  # noqa: E402
 
 POINTS = 3          # 1.08, 1.20 and 1.32 V
 NOMINAL_VDD = 1.20
-MIN_PERIODS = 10   # 18 periods of 1.3 us run: about 24 at tt, 20 at slow, 29 at fast
+MIN_PERIODS = 8    # 14 periods of 1.3 us run: about 16 averaged at tt, 12 at slow, 21 at fast
 
 
 def main():

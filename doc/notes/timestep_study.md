@@ -151,14 +151,15 @@ minutes at tt, slow and fast, and `make convert` 4.9, 4.6 and 4.0 at 20 nA, 200 
 
 ## Other benches
 
-These bounds are recommendations. The benches themselves were not changed here.
+These bounds were the study's recommendations. The last column says what the benches
+use now, and which run showed it.
 
-| bench | bound today | recommended | reason |
-|---|---|---|---|
-| inl | k = 2, 20 nA to 2 uA | k = 3 | its currents lie inside the grid at all three corners (both ends also on the extracted core), and at tt and 1.0 V (the S2 row) at both ends |
-| supply | k = 2, 200 nA | k = 3 | 200 nA ran through at all three corners; the bench's other supplies at each corner (ss at 1.32 V, ff at 1.08 V) were not tried, so its first run at k = 3 checks them |
-| power | k = 2, 2 uA, tt | k = 3 | 2 uA at tt ran through up to k = 32, but the bench averages supply current over the trips, which the study did not judge |
-| mismatch | k = 2, 200 nA, slow | k = 2 | mismatch samples move every device and were not in the grid; a stop in one of 80 runs fails the row, so keep k = 2 until one whole mismatch run at k = 3 shows no stop |
-| startup | k = 1.5, 20 nA | k = 1.5 | EN pulses and restarts were not in the grid, and the bench stopped once at k = 2 at fast |
-| bias_start | fixed steps of 0.14 to 14 ns by case | unchanged | supply ramps and in-phase starts were not in the grid |
-| stage | fixed 20 ps | unchanged | it times events inside one trip |
+| bench | bound at the study | recommended | reason | now |
+|---|---|---|---|---|
+| inl | k = 2, 20 nA to 2 uA | k = 3 | its currents lie inside the grid at all three corners (both ends also on the extracted core), and at tt and 1.0 V (the S2 row) at both ends | k = 3 |
+| supply | k = 2, 200 nA | k = 3 | 200 nA ran through at all three corners; the bench's other supplies at each corner (ss at 1.32 V, ff at 1.08 V) were not tried, so its first run at k = 3 checks them | k = 3; every whole run since ran through |
+| power | k = 2, 2 uA, tt | k = 3 | 2 uA at tt ran through up to k = 32, but the bench averages supply current over the trips, which the study did not judge | k = 3 |
+| mismatch | k = 2, 200 nA, slow | k = 2 | mismatch samples move every device and were not in the grid; a stop in one of 80 runs fails the row, so keep k = 2 until one whole mismatch run at k = 3 shows no stop | k = 3: `signoff sim signoff/goolic.toml mismatch --corner slow --samples 40` on 2026-12-26 ran all 40 samples and the nominal through (nominal 0.82362 MHz against 0.823629 at k = 2; worst deviation 2.531 % against 2.607 % at k = 2 in the whole run of 2026-12-26) |
+| startup | k = 1.5, 20 nA | k = 1.5 | EN pulses and restarts were not in the grid, and the bench stopped once at k = 2 at fast | k = 2 (C x 2 mV / I = 14 ns); every whole run since ran through |
+| bias_start | fixed steps of 0.14 to 14 ns by case | unchanged | supply ramps and in-phase starts were not in the grid | k = 3 (0.21, 2.1 and 21 ns) in every case but ramp_1m, which stopped at tt with "timestep too small ... trouble with node en" 0.526 ms into its 1 ms ramp at 21 ns and keeps 14 ns; the other cases ran through at tt and fast (`signoff sim signoff/goolic.toml bias_start`, 2026-12-26) |
+| stage | fixed 20 ps | unchanged | it times events inside one trip | unchanged |
