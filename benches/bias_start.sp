@@ -118,15 +118,17 @@ foreach k 1 2 3 4 5 6 7 8
     set iref = "$iref200"
   end
   if $k = 5
+    * The input idles through the ramp and steps to 20 nA at its end: with 20 nA the
+    * ring's trips over the ramp doubled the case's cost, the tail of the whole run.
     set case = ramp_1m
     alterparam tr=1m
     alterparam vs=0
     alterparam ens=1
     alterparam ten=1.001m
-    alterparam i0=20n
+    alterparam i0=0
     alterparam i1=20n
-    alterparam tin=2m
-    set tmeas = 1.02m
+    alterparam tin=1.001m
+    set tmeas = 1.045m
     set nmid = 3
     set nend = 5
     set tmax = 14n

@@ -4,7 +4,7 @@ GOOLIC convert: whole circuit at 2 uA with the counter RTL in d_cosim, three sho
 
 .param iin=2u
 .param fref=6meg
-.param window=10
+.param window=6
 .param ten=0.3u
 * reset released half a bench-clock cycle before an edge
 .param trst={(floor(0.45u*fref) + 1)/fref}

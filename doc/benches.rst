@@ -133,14 +133,14 @@ and CLK runs at 8.3-12.3 MHz over the corners at 2 uA.
      - tt
      - slow
      - fast
-   * - CLK edges in a window of 10 cycles (1.67 us)
-     - 17
-     - 14
-     - 20
-   * - CLK periods in a window period of 18 cycles (window and gap)
-     - 30.3
-     - 24.8
-     - 37.5
+   * - CLK edges in a window of 6 cycles (1 us)
+     - 10
+     - 8
+     - 12.6
+   * - CLK periods in a window period of 14 cycles (window and gap)
+     - 23.3
+     - 18.8
+     - 29.5
 
 The windows therefore meet the ring at drifting phases. The run goes as follows:
 
@@ -149,7 +149,9 @@ The windows therefore meet the ring at drifting phases. The run goes as follows:
 3. The counter's reset is released after 0.45 us, half a bench-clock cycle before an
    edge, so the post script can tell which edge the counter starts on.
 4. The transient covers three windows with their gaps of 8 cycles after the reset, and
-   two cycles of the reset synchroniser. This is 9.8 us at 6 MHz and 2 uA.
+   two cycles of the reset synchroniser. This is 7.8 us at 6 MHz and 2 uA (9.8 us with
+   the windows of 10 cycles used until 2026-12-26, which made the bench part of the
+   whole run's tail).
 
 ``.param iin`` sets the input current and ``.param fref`` the bench clock, so the deck
 runs at another current as it is.
@@ -206,8 +208,8 @@ inform (full_scale then reads "missed").
 
 - The bench clock is 0.75 of the expected converter clock, which is 5 MHz/uA times the
   input plus the 1.5 nA that the sensing path's 500 Mohm adds (1.8 nA at 20 nA).
-- The windows of 10 bench-clock cycles then hold about 14 converter edges, and the three
-  windows with their gaps last about 80 converter periods at any current.
+- The windows of 6 bench-clock cycles then hold about 8 converter edges, and the three
+  windows with their gaps last about 60 converter periods at any current.
 - Every current costs about the same, 3-4 CPU seconds a period on the extracted core,
   because the time step follows the ramp slope.
 - At 0 A the bench clock of 2 uA is kept, and the ring makes no whole period in the run.
@@ -381,7 +383,8 @@ supply from a long park), and five start-up cases are judged against them.
    * - ramp_10u
      - VDD 0 to vdd in 10 us, EN high (it follows VDD through 1 kohm), 200 nA
    * - ramp_1m
-     - VDD 0 to vdd in 1 ms, EN high, 20 nA
+     - VDD 0 to vdd in 1 ms, EN high, 0 A in (the 500 Mohm still feeds about 1.5 nA),
+       then 20 nA from 1.001 ms
    * - in_step
      - EN high with 0 A in (the 500 Mohm still feeds the mirror about 1.5 nA), then
        200 nA
@@ -457,9 +460,14 @@ A start-up case is started when all of these hold:
        mid-supply
 
 The step is at most C x 3 mV / I with C = 140 fF, which is 21 ns at 20 nA, 2.1 ns at
-200 nA and 0.21 ns at 2 uA. The 1 ms ramp runs at 20 nA, where that bound allows 14 ns
-steps over its 1 ms. At 200 nA the case alone took about 15 CPU minutes. The deck takes
-9-12 CPU minutes a corner, of which ramp_1m takes 4.5.
+200 nA and 0.21 ns at 2 uA. The 1 ms ramp keeps 14 ns (C x 2 mV / 20 nA): at 21 ns
+it stopped at tt with "timestep too small ... trouble with node en" 0.526 ms into the
+ramp, with or without 10 fF on EN. At 200 nA the case alone took about 15 CPU minutes.
+With 20 nA flowing through the ramp it took about 400 CPU seconds at tt, most of the
+whole run's tail. The input now idles through the ramp and steps to 20 nA at its end,
+and the case takes 200 CPU seconds at tt (`signoff sim` of the case alone, 2026-12-26).
+The 10 us and 1 us ramps still carry 200 nA and 2 uA through the ramp, so the sink's
+compliance near ground is still exercised while VDD rises.
 
 The bench command (benches/bias_start.py) runs the deck in three groups at once. The
 deck's eight cases run one after another, but each start-up case needs only its own

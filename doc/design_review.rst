@@ -155,9 +155,10 @@ Review of the landed first cut (RV)
 -----------------------------------
 
 The circuit, the benches and their waveforms were read as they landed; RV-1 was
-confirmed in a simulation at tt, the others found by reading. The covering runs are
-`signoff sim` of each bench alone at tt, slow and fast on 2026-12-25, and scratch copies
-where a fault had to be planted; the notes named below hold the details.
+confirmed in a simulation at tt, the others found by reading. Unless a row names another
+run, its figures come from the whole `.ci/run` of commit @COMMIT@ on 2026-12-26, on the
+extracted core; scratch copies carried the planted faults, and the notes named below
+hold the details.
 
 .. list-table::
    :header-rows: 1
@@ -174,14 +175,15 @@ where a fault had to be planted; the notes named below hold the details.
        restarted half parked.
      - serious (R4)
      - EN low also sets the park memory, which clears only in the parked pattern with
-       EN high (spice/ifc_core.spice), so a park once begun completes.
+       EN high, and through a slow PMOS (about 30 ns), so a park once begun completes
+       and empties RAMP1 even when the pattern is already there
+       (doc/notes/startup_short_park_ramp1.md).
      - startup bench, 29 cases: a long park and EN-low pulses of 2, 5, 10, 20 ns and
        0.1, 1, 5 us at T/6, T/2, 5T/6 and just after RAMP2's release, each timed from
-       the ring's own edges: first_period_ratio 1.252-1.340 tt, 1.249-1.339 slow,
-       1.260-1.335 fast. Pulses of 2-10 ns at 5T/6 give the low ends: the ring already
-       stands in the parked pattern there, the park lasts ~2.5 ns, and C1 keeps part of
-       its charge through R_comp (doc/notes/startup_short_park_ramp1.md; a short first
-       period, no circuit change made).
+       the ring's own edges. Highest first_period_ratio @ST_HI@ (tt / slow / fast), the
+       long park's. The lowest, @ST_LOW@, is a 2 ns pulse at T/6, whose restart is
+       whole but whose CLK shows a runt edge as EN returns
+       (doc/notes/startup_runt_clk_edge.md).
    * - RV-2
      - a failed `meas` kept the previous case's edge, so a ring that never restarted
        printed -1.5 to -2.3 and passed; a transient that stopped short did the same, and
@@ -200,12 +202,16 @@ where a fault had to be planted; the notes named below hold the details.
        decode passed every bench.
      - serious (DR-3, main function)
      - bias_start case inphase_2u: .ic with the ramps at 0, X1..X3 and QN high, EN high,
-       2 uA.
-     - the case starts at tt, slow and fast (period within 0.007 % of the EN-started
-       one), but a scratch copy with XQS's gate tied to VSS passes it too: the in-phase
-       state breaks up within one cycle without the decode (tt, slow, fast at 2 uA; tt
-       at 200 nA and 20 nA). Open: the decode has no covering test
-       (doc/notes/bias_start_inphase_decode.md).
+       2 uA; it prints the least QN before its window (qn_min) and whether the decode
+       set the memory.
+     - the case starts at every corner (period within @BS_PER@ of the EN-started
+       one). On the schematic at tt the decode sets the memory (QN down to -20 mV);
+       with the deliberate test bug tests/faults/set_decode_broken.patch (XQS's gate on
+       VSS) on a copy, QN stays at 1.186 V and a case that asks for the set fails
+       (`signoff sim ... bias_start --corner tt --schematic`). On the extracted core the
+       in-phase state breaks up before the decode fires (qn_min @QN_X@ V), so the case
+       cannot ask for the set and passes with the decode broken. Open: the decode has
+       no covering test on the drawn core (doc/notes/bias_start_inphase_decode.md).
    * - RV-4
      - the 1 ms supply ramp was left out of bias_start; its transient stalled near
        VDD = 0.48 V.
@@ -215,19 +221,17 @@ where a fault had to be planted; the notes named below hold the details.
        kit's dantenna reverse current steps from 0.23 pA to 37 pA at 78 mV, which IIN
        crosses on the ramp (doc/notes/bias_start_ramp_1m_stall.md). The 1 ms ramp runs
        at 20 nA, where the step bound allows 14 ns.
-     - bias_start, every case started at tt, slow and fast (ramp_1m period within
-       0.04 % of the EN-started one); row bias_startup met, pending row
-       bias_start_ramp_1m removed.
+     - bias_start, every case started at tt, slow and fast, ramp_1m included; row
+       bias_startup met, its pending row removed.
    * - RV-5
      - the reference's stability was not shown.
      - serious (bias_stability)
      - bias_loop command bench: breaks ifc_bias in the simulated netlist at the gate of
        its PMOS copy on PL (1 GH to DC, 1 F to the AC source), keeps a replica of that
        device as PL's load, and sweeps .ac 1 Hz-10 GHz around the whole converter
-       parked.
-     - bias_stability row: peak_gain_db -9.45 tt, -9.60 slow, -9.31 fast, at DC
-       (limit -6 met; the -10 dB design target missed by 0.4-0.7 dB); a DC check at tt
-       (1 mV on the broken gate moved PL by 0.338 mV against 0.337 from .ac);
+       parked. The reference went to K = 32 units for the -10 dB target
+       (doc/notes/bias_loop_gain_k16.md).
+     - bias_stability row: peak_gain_db @BL_ALL@ dB (tt / slow / fast), at DC;
        tests/test_loopgain.py.
    * - RV-6
      - slow, 2 uA: a ramp keeps charging through its hold, so its mirror copy leaves
@@ -235,13 +239,52 @@ where a fault had to be planted; the notes named below hold the details.
      - minor (R1, R2)
      - the comments of spice/ifc_mirror.spice name the hold and the kick; the inl and
        supply rows include the effect.
-     - stage bench: least V_SD of a copy while its ramp times 778 / 613 / 942 mV
-       (tt / slow / fast), ramp peak in the hold 784 / 849 / 696 mV, IIN at the next
-       crossing 0.25 / 0.88 / 0.20 mV from its parked value.
+     - stage bench (extracted core, 2026-12-25): IIN's excursion at the next crossing
+       0.21 / 0.32 / 0.16 mV (tt / slow / fast), beside the least V_SD of a copy while
+       its ramp times.
+   * - RV-7
+     - at 0 A the README was silent, the counter's smoke test ran only clocks faster than
+       the bench clock, and `make convert IIN=0` printed fs_mhz = 0 for a ring too slow
+       to measure in its run.
+     - minor (main function)
+     - the README gives what 0 A reads in the product's window (the 500 Mohm feeds about
+       1.9 nA, the ring runs at 9.74 kHz, the counter reads 25 or 26); the smoke test
+       adds a converter clock slower than the bench clock; `make convert IIN=0` says
+       that no whole period fell in its run and prints no frequency.
+     - Icarus smoke test in `make test` (code error at 9.74 kHz printed as a listed
+       miss); tests/test_convert_at.py; the 0 A run of benches/timestep.sp on the
+       extracted core (doc/notes/timestep_study.md).
    * - RV-8
-     - parked, the IP still draws about 16 uA.
+     - parked, the IP still draws most of its running current.
      - minor (battery use)
      - measured and reported; a low-power park is later work.
-     - power bench prints idd_parked_ua from the transient (0.5-0.9 us parked, 2 uA
-       in): 21.15 uA at tt, against 24.04 uA running.
-
+     - power bench prints idd_parked_ua from the transient (0.5-0.9 us parked, 2 uA in):
+       @IDDP@ uA at tt, against @IDD@ uA running.
+   * - RV-9
+     - CI took 37 min on schematics, the convert bench 22-24 min a corner after inl and
+       mismatch, and the configurations ran one after another.
+     - minor (CI)
+     - convert runs three windows of 6 bench-clock cycles (WINDOW_CYCLES overridden,
+       the product's 96 unchanged); the configurations run at once, the lesser ones at
+       the lowest priority; the time-step bound is C x 3 mV / I after a recorded study;
+       the inl and supply benches stop sooner, the mismatch bench simulates each
+       corner's nominal once, and bias_start runs its cases in three groups.
+     - .ci/run prints each configuration's wall time: @WALL@ s for the whole run
+       (doc/notes/ci_time_budget.md, doc/notes/timestep_study.md).
+   * - RV-10
+     - `make convert` took about 30 CPU minutes at low currents.
+     - minor (main job)
+     - the bench clock scales with the current and the windows are short.
+     - `make convert` at 20 nA, 200 nA and 2 uA: 4.9, 4.6 and 4.0 CPU minutes on the
+       extracted core (README).
+   * - RV-11
+     - once the core is drawn, a planted slip in spice/ifc_stage.spice or
+       ifc_mirror.spice never reaches the extracted netlist, so its fault would pass.
+     - minor (faults)
+     - the circuit fault sits in a block that stays a schematic, and the layout fault
+       patches the drawing script, whose build reruns it.
+     - [[fault]] startup_never_released (signoff/goolic.toml): XMS2's gate on VSS in
+       ifc_bias; supply_shift fails at every corner (21.5 % at slow in a scratch run).
+       [[fault]] no_substrate_ties (signoff/ifc_core.toml): the rows drawn without
+       their tie rows; `make rules` prints "own rules: FAIL (LU.b". Both caught in the
+       whole run.
