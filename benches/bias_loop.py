@@ -3,12 +3,10 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import cmddeck  # noqa: E402
 import ifcmeas  # noqa: E402
 import loopgain  # noqa: E402
 
-ROOT = os.getcwd()
-LEVELS = ["spice/goolic.spice"]
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 MIN_VSG = 0.3            # V: below this the reference sits in its zero-current state
 
 BODY = """\
@@ -34,26 +32,16 @@ wrdata loop.dat gain
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    pdk = os.environ["PDK_ROOT"]
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        header = handle.read()
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+    folder, netlist_path, header = cmddeck.signoff_inputs()
+    with open(netlist_path) as handle:
         netlist, device = loopgain.break_gate(handle.read(), "ifc_bias", "PL")
     work = os.path.join(folder, "loop")
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, "cells.spice"), "w") as handle:
         handle.write(netlist)
-    lines = [f"GOOLIC bias_loop, ifc_bias broken at the gate of {device}", header,
-             ".include cells.spice"]
-    lines += [f".include {os.path.join(ROOT, level)}" for level in LEVELS]
-    lines.append(BODY % {"gate": loopgain.GATE})
-    with open(os.path.join(work, "run.sp"), "w") as handle:
-        handle.write("\n".join(lines))
-    with open(os.path.join(work, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset numdgt=10\n")
-        for model in OSDI:
-            handle.write(f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{model}\n")
+    cmddeck.write_deck(work, f"GOOLIC bias_loop, ifc_bias broken at the gate of {device}",
+                       header, "cells.spice", BODY % {"gate": loopgain.GATE},
+                       with_stdcells=False)
 
     with open(os.path.join(work, "run.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,

@@ -3,11 +3,10 @@ import re
 import subprocess
 import sys
 
-ROOT = os.getcwd()
-DECK = os.path.join(ROOT, "benches", "bias_start.sp")
-LEVELS = ["spice/goolic.spice"]
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import cmddeck  # noqa: E402
+
+DECK = os.path.join(cmddeck.ROOT, "benches", "bias_start.sp")
 LOOP = "foreach k 1 2 3 4 5 6 7 8"
 GROUPS = {      # each start-up case with its own reference
     "g200n": ("1 4 6", ["ramp_10u", "in_step"]),
@@ -29,19 +28,9 @@ def body_of_deck():
 
 
 def write_group(folder, name, cases, header, netlist, body):
-    pdk = os.environ["PDK_ROOT"]
     work = os.path.join(folder, name)
-    os.makedirs(work, exist_ok=True)
-    lines = [f"GOOLIC bias_start, cases {cases}", header, f".include {netlist}"]
-    lines += [f".include {os.path.join(ROOT, level)}" for level in LEVELS]
-    lines.append(f".include {STDCELLS.replace('$PDK_ROOT', pdk)}")
-    lines += [f"foreach k {cases}" if line.strip() == LOOP else line for line in body]
-    with open(os.path.join(work, "run.sp"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    with open(os.path.join(work, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset numdgt=10\n")
-        for model in OSDI:
-            handle.write(f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{model}\n")
+    body = [f"foreach k {cases}" if line.strip() == LOOP else line for line in body]
+    cmddeck.write_deck(work, f"GOOLIC bias_start, cases {cases}", header, netlist, body)
     return work
 
 
@@ -65,10 +54,7 @@ def figures_of(work, expected):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        header = handle.read()
+    folder, netlist, header = cmddeck.signoff_inputs()
     body = body_of_deck()
     runs = {}
     for name, (cases, _) in GROUPS.items():

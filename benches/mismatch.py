@@ -6,13 +6,12 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import cmddeck  # noqa: E402
 import ifcmeas  # noqa: E402
 
 MIN_PERIODS = 5
-ROOT = os.getcwd()
-LEVELS = ["spice/goolic.spice"]
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+ROOT = cmddeck.ROOT
+BODY = os.path.join(ROOT, "benches", "mismatch_body.sp")
 
 
 def nominal_of(header):
@@ -21,22 +20,10 @@ def nominal_of(header):
 
 
 def write_deck(folder, name, header, netlist):
-    pdk = os.environ["PDK_ROOT"]
-    body_path = os.path.join(ROOT, "benches", "mismatch_body.sp")
-    with open(body_path) as handle:
+    with open(BODY) as handle:
         body = handle.read()
-    lines = [f"GOOLIC mismatch, {name}", header, f".include {netlist}"]
-    lines += [f".include {os.path.join(ROOT, level)}" for level in LEVELS]
-    lines += [f".include {STDCELLS.replace('$PDK_ROOT', pdk)}", body]
-    path = os.path.join(folder, name, "run.sp")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines))
-    with open(os.path.join(folder, name, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset numdgt=10\n")
-        for model in OSDI:
-            handle.write(f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{model}\n")
-    return path
+    return cmddeck.write_deck(os.path.join(folder, name), f"GOOLIC mismatch, {name}", header,
+                              netlist, body)
 
 
 def run(folder, name, header, netlist):
@@ -62,9 +49,8 @@ def nominal_key(header, netlist):
         if line.startswith("*"):
             continue
         digest.update(re.sub(r"\bseed=\S+", "", line, flags=re.I).encode() + b"\n")
-    files = [netlist, os.path.join(ROOT, "benches", "mismatch_body.sp"), __file__]
-    files += [os.path.join(ROOT, level) for level in LEVELS]
-    files += [STDCELLS.replace("$PDK_ROOT", os.environ["PDK_ROOT"])]
+    files = [netlist, BODY, __file__, cmddeck.__file__, cmddeck.stdcells()]
+    files += [os.path.join(ROOT, level) for level in cmddeck.LEVELS]
     for path in files:
         with open(path, "rb") as handle:
             digest.update(handle.read())
@@ -94,10 +80,7 @@ def nominal_frequency(folder, header, netlist):
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        header = handle.read()
+    folder, netlist, header = cmddeck.signoff_inputs()
     f_sample = run(folder, "sample", header, netlist)
     f_nominal = nominal_frequency(folder, nominal_of(header), netlist)
     print(f"f_nominal_mhz = {f_nominal / 1e6:.6g}")

@@ -107,8 +107,11 @@ latch flipped in ngspice under the benches' large time steps.
 - EN low sets the memory, and so do X1, X2 and X3 low together, the in-phase mode that
   normal running never reaches (at most two are low at a time).
 - The memory is cleared only in the parked pattern (X1 high, X2 high, X3 low) with EN
-  high. Set and clear exclude each other, and a park that an EN-low pulse of any length
-  starts completes before the ring runs again.
+  high, and through a slow PMOS (0.15u/8u), so a clear takes about 30 ns. Set and clear
+  exclude each other, and a park that an EN-low pulse of any length starts completes
+  before the ring runs again. The slow clear matters when a short pulse lands while the
+  ring already stands in the parked pattern: PARK then still lasts longer than 5 R_comp C,
+  and RAMP1 restarts empty.
 - PARK resets RAMP1 and presets RAMP2 high. RAMP2 high trips stage 3, which holds RAMP3
   at 0 and lets X1 rise: the ring parks in about 30 ns.
 

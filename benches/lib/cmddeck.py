@@ -1,0 +1,37 @@
+import os
+
+ROOT = os.getcwd()
+LEVELS = ["spice/goolic.spice"]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def signoff_inputs():
+    """SIGNOFF_DIR, SIGNOFF_NETLIST and the text of SIGNOFF_HEADER."""
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_NETLIST"], header
+
+
+def stdcells():
+    return os.path.join(os.environ["PDK_ROOT"], STDCELLS)
+
+
+def write_deck(work, title, header, netlist, body, with_stdcells=True):
+    """Title, the corner's header, the cells, the levels above them and the body, in work/run.sp,
+    with an .spiceinit of one thread and the kit's compiled models."""
+    os.makedirs(work, exist_ok=True)
+    lines = [title, header, f".include {netlist}"]
+    lines += [f".include {os.path.join(ROOT, level)}" for level in LEVELS]
+    if with_stdcells:
+        lines.append(f".include {stdcells()}")
+    lines += body if isinstance(body, list) else [body]
+    path = os.path.join(work, "run.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
+    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset numdgt=10\n")
+        for model in OSDI:
+            handle.write(f"osdi {osdi}/{model}\n")
+    return path

@@ -1,0 +1,88 @@
+# CI time: the budget of each bench and corner
+
+The whole `.ci/run` aims at 30 minutes on 8 cores, the extracted core included. A whole
+signoff run keeps 8 simulations going and starts the benches in the order of the locked
+rows that use them: inl, supply, mismatch, startup, power, convert, bias_start,
+bias_loop. The faults run after the rows. So the run ends with bias_start and the
+fault's reruns of the supply bench, and a long bias_start case sets the tail.
+
+## How the minutes were read
+
+Each bench run leaves its deck (run.sp, or header.spice for a command) and its logs in
+build/signoff/goolic/spec/BENCH/CORNER/. The minutes below are the time from the deck to
+the last log of each run, so they are wall minutes of a single-thread run on a machine
+that ran 8 to 12 such runs at once, not CPU minutes. A run that shares the cores with
+more runs than there are cores reads long. The start is seconds after the first bench
+started. The whole run's CPU time is `time .ci/run`'s user time.
+
+## Whole runs on a clean clone
+
+| run | commit | CI wall time | goolic.toml | user time |
+|---|---|---|---|---|
+| CI on record | 5a09435 | 3,130 s | 3,094 s | not printed |
+| A | afb1828 | 3,034 s | 2,996 s | not printed |
+| B | 8f7c5a9 | 1,995 s | 1,987 s | 206 min |
+| C | @C_COMMIT@ | @C_WALL@ s | @C_GOOLIC@ s | @C_USER@ min |
+
+Run A had the bias_start deck in one piece (one ngspice a corner, 15 to 21 minutes), the
+inl bench at 27 periods a point and supply at 26. Run B had inl stopping each point
+early from the last point's frequency, supply at 14 periods, the mismatch nominal shared
+by the samples, mismatch at C x 3 mV / I, bias_start in three groups of cases at once,
+and signoff/ifc_core.toml at the lowest priority. A scratch study of the 1 ms ramp ran
+beside run B's last bias_start corner, so that corner and the faults read long. Run C
+added the 1 ms ramp with an idle input and convert windows of 6 cycles.
+
+## Run B, per bench and corner
+
+| bench | corner | start (s) | end (s) | minutes |
+|---|---|---|---|---|
+| inl | fast | 0 | 687 | 11.4 |
+| inl | fast_vdd_1.0 | 0 | 666 | 11.1 |
+| inl | slow | 0 | 738 | 12.3 |
+| inl | slow_vdd_1.0 | 0 | 723 | 12.1 |
+| inl | tt | 0 | 708 | 11.8 |
+| inl | tt_vdd_1.0 | 0 | 696 | 11.6 |
+| supply | slow | 0 | 206 | 3.4 |
+| supply | tt | 0 | 240 | 4.0 |
+| supply | fast | 206 | 446 | 4.0 |
+| mismatch | slow, 40 samples | 240 | 813 | 24.5 |
+| startup | tt | 775 | 1208 | 7.2 |
+| startup | slow | 782 | 1244 | 7.7 |
+| startup | fast | 795 | 1196 | 6.7 |
+| convert | tt | 795 | 1284 | 8.2 |
+| convert | slow | 808 | 1230 | 7.0 |
+| convert | fast | 811 | 1359 | 9.1 |
+| power | tt | 795 | 971 | 2.9 |
+| bias_start | tt | 813 | 1474 | 11.0 |
+| bias_start | slow | 971 | 1474 | 8.4 |
+| bias_start | fast | 1196 | 1812 | 10.3 |
+| bias_loop | tt | 1208 | 1210 | 0.0 |
+| bias_loop | slow | 1210 | 1212 | 0.0 |
+| bias_loop | fast | 1212 | 1214 | 0.0 |
+| fault startup_never_released (supply) | fast | 1814 | 1986 | 2.9 |
+| fault startup_never_released (supply) | slow | 1814 | 1965 | 2.5 |
+| fault startup_never_released (supply) | tt | 1814 | 1972 | 2.6 |
+
+## Run C, per bench and corner
+
+| bench | corner | start (s) | end (s) | minutes |
+|---|---|---|---|---|
+@C_TABLE@
+
+## What set the changes
+
+- inl is a third of the CPU time. Each point must average at least 20 periods after two
+  start-up edges. Stopping each later point 25.5 predicted periods after EN, and the
+  first at 26 periods of 120 ns, took 27 to 42 periods a point down to 25 to 39.
+- The faults start only when every row has run, and the fault reruns the supply bench at
+  three corners. The supply bench at 14 periods of 1.3 us (at least 8 averaged) takes
+  about 3 minutes; with its start-up fault the slow corner still averages 9 periods.
+- The mismatch bench's 40 samples share one nominal run, which the first sample
+  simulates.
+- bias_start came last and ran 15 to 21 minutes a corner. Its three groups run at once
+  now, and its 1 ms ramp, the longest case, no longer carries 20 nA through the ramp
+  (about 400 CPU seconds at tt with it, 200 without, `signoff sim` of the case alone).
+- The time-step bound of every bench is C x 3 mV / I where a run showed it safe
+  (doc/notes/timestep_study.md); the 1 ms ramp and the startup bench keep C x 2 mV / I.
+- signoff/ifc_core.toml runs at nice 19, so its runs take the cores that the
+  converter's configuration leaves idle while its last bench and the faults run.
