@@ -62,9 +62,9 @@ crossings.
      - 1.762 %
    * - supply shift at 200 nA, 1.08 to 1.32 V
      - at most 3 %
-     - @SUP_FHL@ %
-     - @SUP_SSB@ %
-     - @SUP_FFW@ %
+     - 0.676 %
+     - 0.037 %
+     - 0.526 %
    * - start-up, highest of 29 cases
      - at most 1.5
      - 1.350

@@ -27,9 +27,10 @@ first cut; its table follows.
      - serious (R1)
      - I_L 5-10 uA from the reference, small C_X, regeneration on X (a switched load
        unit), small sense NMOS; INL budgeted at the fast corner's full scale.
-     - inl bench at every corner (schematic: 0.80 % tt, 0.60 % slow, 1.05 % fast);
-       stage bench prints t_d and overshoot at 2 uA (tt: 5.4 ns, 31 mV, over the 15 mV
-       budget). Extracted core: not built yet (pending).
+     - inl bench at every corner on the extracted core (0.10 / 0.14 /
+       0.22 %, tt / slow / fast, whole CI run of 36f71d0); stage bench prints t_d
+       and overshoot at 2 uA (extracted core, 2026-12-25: 5.0 / 6.5 / 4.2 ns and 12.5 /
+       11.5 / 14.0 mV, inside the 15 mV budget; doc/notes/inl_stretch_attempts.md).
    * - DR-2
      - tt, 2 uA: a compensation resistor in series with the discharge NMOS slows the
        reset too, so it buys only ~0.3 R C of the delay.
@@ -37,26 +38,28 @@ first cut; its table follows.
      - R_comp (rppd) between the cmim's bottom plate and VSS, discharge NMOS directly
        on RAMP; C discharges through R_comp within the hold at fast full scale.
      - inl at every corner; stage bench prints the ramp's start level and the cap's
-       residual voltage at release (tt: 40 mV and 1.4 mV; R_comp C = 2.8 ns, capped by
-       the hold at fast full scale).
+       residual voltage at release. R_comp is 36 kohm under 147 fF (5.3 ns by the kit's
+       typical values, 3.7 ns effective in the stage bench at tt), within the hold at
+       the fast corner's full scale; at the ff transistor, wcs passive crossing it is
+       not, and that crossing's INL is the worst seen, 1.76 % (doc/crossings.rst).
    * - DR-3
      - tt, 200 nA, EN high while VDD ramps (or the input returns from 0 A): all three
        ramps are released together and run in phase at three times the frequency.
      - serious (R4, main function)
      - PARK latch in ifc_core: set when X1, X2 and X3 are low together, cleared only in
        the parked state (see SR-1).
-     - bias_start bench: a VDD ramp of 10 us with EN high, 0 A to 200 nA with EN high,
-       and 2 uA started in phase; period within 5% of the EN-started one (tt: all three
-       within 0.01 %). The 1 ms ramp is left out of the run (the transient stalls) and
-       stands in the pending list.
+     - bias_start bench: VDD ramps of 10 us, 1 ms and 1 us with EN high, 0 A to 200 nA
+       with EN high, and 2 uA started in phase; every case started at every corner,
+       period within 0.18 % of the EN-started one (whole CI run of 36f71d0).
    * - DR-4
      - tt, 20 nA, EN low for 1 us while RAMP1 is above V_T: the ring does not park
        within T/3 and the first period ends at 1.57 T after enable.
      - serious (R4)
      - PARK also presets RAMP2 high through a PMOS, so the ring parks in nanoseconds;
        the three stages stay identical (RST and PRE on each, unused ones tied off).
-     - startup bench: a long PARK and EN-low pulses of 0.1, 1 and 5 us at three ring
-       phases, first_period_ratio printed for each (tt: 1.334-1.340).
+     - startup bench: a long PARK and EN-low pulses of 2 ns to 5 us at four ring
+       phases, first_period_ratio printed for each (highest 1.361 / 1.356 / 1.349, tt / slow / fast,
+       see RV-1).
    * - DR-5
      - EN high, 2 uA; the input reverses or EN falls mid-window: the converter clock
        stops with the synchronised window high, and a hand-back of the count goes
@@ -75,8 +78,8 @@ first cut; its table follows.
      - serious (R1)
      - PL decoupled to VDD by a cap_cmim of at least 2 pF inside ifc_bias; every bench
        runs ifc_bias as transistors.
-     - inl bench (ifc_bias as transistors at every corner); the core-alone row of the
-       drawn core is not built yet (pending).
+     - inl bench (ifc_bias as transistors at every corner); the core alone
+       (signoff/ifc_core.toml, core bench) runs with ifc_bias as a schematic too.
    * - DR-7
      - every corner: a full-scale code read from a 3 MHz bench window passes any limit
        whatever the real full scale.
@@ -97,15 +100,17 @@ first cut; its table follows.
        about 2.2 uA, not the 1.5 uA budgeted.
      - minor (R5)
      - reference budget 2.5 uA.
-     - supply_current row (power bench: 24.0 uA at tt; the reference draws 2.0 uA).
+     - supply_current row (power bench: 25.6 uA at tt, extracted core; the reference
+       draws about 2 uA).
    * - DR-10
      - slow, 200 nA, 40 samples, each with its nominal: 80 transients could take a
        large part of the CI time.
      - minor (CI)
      - the mismatch bench averages 5 whole periods; the convert bench clock is at least
        3 MHz; CI prints the wall time of each configuration.
-     - .ci/run prints the wall time of each configuration (2,196 s for the whole
-       signoff run on 8 cores, of which the three convert corners take about 24 min).
+     - .ci/run prints the wall time of each configuration; the 40 samples share one
+       nominal run and took 24.5 run-minutes in all in run B of
+       doc/notes/ci_time_budget.md (see RV-9).
    * - DR-11
      - tt: C sized as I / (3 f V_T) ignores t_d and gives a full scale near 8.9 MHz.
      - minor (main function)
@@ -130,17 +135,20 @@ first cut; its table follows.
      - serious (main function)
      - regeneration in every stage: Y high switches off part of I_L, for at least
        5 mV of hysteresis at the sense gate, checked against a .noise estimate.
-     - noise bench (no row): hysteresis 57 mV at the sense gate against 0.50 mV rms of
-       noise referred to it at the trip point (tt; 50-66 mV against 0.50-0.54 mV at the
-       three corners, scratch runs of the same deck). An estimate from .noise at one bias
+     - noise bench (no row, tt, 2026-12-25, the present stage): hysteresis 55.8 mV at
+       the sense gate against 0.42 mV rms of noise referred to it at the trip point. The
+       first cut's stage gave 50-66 mV against 0.50-0.54 mV at the three corners
+       (scratch runs of the same deck); the present stage was not run at slow and fast. An estimate from .noise at one bias
        point; no noise-driven transient is run.
    * - SR-3
      - R1 asks for the extracted core, but the rows are judged on schematics; a drawn
        core with more capacitance on X could miss 2% while every row passes.
      - serious (R1)
-     - the drawn core's configuration will carry the inl bench on the extracted core
-       at all three corners against the 2% limit; R1 stays pending until it passes.
-     - not built yet: the drawn core and its configuration (pending).
+     - the inl bench runs on the extracted core at all three corners against the 2%
+       limit.
+     - signoff/goolic.toml simulates ifc_core as extracted (parasitics "c") in every
+       bench, R1 included; signoff/ifc_core.toml checks DRC, LVS, PEX and the core alone
+       at three corners (SIGNOFF PASS).
    * - SR-4
      - EN rises halfway through a window: the count is half the right one and is
        marked valid; an EN-low pulse inside a window also loses counts.
@@ -156,7 +164,7 @@ Review of the landed first cut (RV)
 
 The circuit, the benches and their waveforms were read as they landed; RV-1 was
 confirmed in a simulation at tt, the others found by reading. Unless a row names another
-run, its figures come from the whole `.ci/run` of commit @COMMIT@ on 2026-12-26, on the
+run, its figures come from the whole `.ci/run` of commit 36f71d0 on 2026-12-26, on the
 extracted core; scratch copies carried the planted faults, and the notes named below
 hold the details.
 
@@ -180,8 +188,8 @@ hold the details.
        (doc/notes/startup_short_park_ramp1.md).
      - startup bench, 29 cases: a long park and EN-low pulses of 2, 5, 10, 20 ns and
        0.1, 1, 5 us at T/6, T/2, 5T/6 and just after RAMP2's release, each timed from
-       the ring's own edges. Highest first_period_ratio @ST_HI@ (tt / slow / fast), the
-       long park's. The lowest, @ST_LOW@, is a 2 ns pulse at T/6, whose restart is
+       the ring's own edges. Highest first_period_ratio 1.361 / 1.356 / 1.349 (tt / slow / fast), the
+       long park's. The lowest, 0.345 / 0.346 / 0.335, is a 2 ns pulse at T/6, whose restart is
        whole but whose CLK shows a runt edge as EN returns
        (doc/notes/startup_runt_clk_edge.md).
    * - RV-2
@@ -204,12 +212,12 @@ hold the details.
      - bias_start case inphase_2u: .ic with the ramps at 0, X1..X3 and QN high, EN high,
        2 uA; it prints the least QN before its window (qn_min) and whether the decode
        set the memory.
-     - the case starts at every corner (period within @BS_PER@ of the EN-started
+     - the case starts at every corner (period within 0.18 % of the EN-started
        one). On the schematic at tt the decode sets the memory (QN down to -20 mV);
        with the deliberate test bug tests/faults/set_decode_broken.patch (XQS's gate on
        VSS) on a copy, QN stays at 1.186 V and a case that asks for the set fails
        (`signoff sim ... bias_start --corner tt --schematic`). On the extracted core the
-       in-phase state breaks up before the decode fires (qn_min @QN_X@ V), so the case
+       in-phase state breaks up before the decode fires (qn_min 1.18 / 1.06 / 1.29 V), so the case
        cannot ask for the set and passes with the decode broken. Open: the decode has
        no covering test on the drawn core (doc/notes/bias_start_inphase_decode.md).
    * - RV-4
@@ -231,7 +239,7 @@ hold the details.
        device as PL's load, and sweeps .ac 1 Hz-10 GHz around the whole converter
        parked. The reference went to K = 32 units for the -10 dB target
        (doc/notes/bias_loop_gain_k16.md).
-     - bias_stability row: peak_gain_db @BL_ALL@ dB (tt / slow / fast), at DC;
+     - bias_stability row: peak_gain_db -10.70 / -10.88 / -10.54 dB (tt / slow / fast), at DC;
        tests/test_loopgain.py.
    * - RV-6
      - slow, 2 uA: a ramp keeps charging through its hold, so its mirror copy leaves
@@ -259,7 +267,7 @@ hold the details.
      - minor (battery use)
      - measured and reported; a low-power park is later work.
      - power bench prints idd_parked_ua from the transient (0.5-0.9 us parked, 2 uA in):
-       @IDDP@ uA at tt, against @IDD@ uA running.
+       19.9 uA at tt, against 25.6 uA running.
    * - RV-9
      - CI took 37 min on schematics, the convert bench 22-24 min a corner after inl and
        mismatch, and the configurations ran one after another.
@@ -269,7 +277,7 @@ hold the details.
        the lowest priority; the time-step bound is C x 3 mV / I after a recorded study;
        the inl and supply benches stop sooner, the mismatch bench simulates each
        corner's nominal once, and bias_start runs its cases in three groups.
-     - .ci/run prints each configuration's wall time: @WALL@ s for the whole run
+     - .ci/run prints each configuration's wall time: 1,564 s for the whole run
        (doc/notes/ci_time_budget.md, doc/notes/timestep_study.md).
    * - RV-10
      - `make convert` took about 30 CPU minutes at low currents.

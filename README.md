@@ -51,7 +51,7 @@ the blocks and their sizes, doc/benches.rst the benches.
 ## Results
 
 Every figure in the first table is from one whole `.ci/run` on a clean clone of commit
-@COMMIT@ on 2026-12-26 (@WALL@ s on 8 cores). The core (mirror, stages, park logic) is
+36f71d0 on 2026-12-26 (1,564 s on 8 cores). The core (mirror, stages, park logic) is
 simulated as extracted from its layout with wiring capacitance; the reference and the
 output buffer are schematics. signoff/goolic.toml ended SIGNOFF OPEN, with every
 transistor row met and only the model and counter rows open; signoff/ifc_core.toml
@@ -59,45 +59,45 @@ ended SIGNOFF PASS.
 
 | row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) | bench |
 |---|---|---|---|---|---|
-| R1 INL, end-point fit, 20 nA to 2 uA | <= 2 %FS | @INL_TT@ % | @INL_SLOW@ % | @INL_FAST@ % | inl |
-| S1 INL stretch | <= 0.5 %FS | @INL_TT@ % | @INL_SLOW@ % | @INL_FAST@ % | inl |
-| S2 INL at 1.0 V | <= 2 %FS | @S2_TT@ % | @S2_SLOW@ % | @S2_FAST@ % | inl at vdd = 1.0 |
-| R2 frequency at 200 nA over 1.08 to 1.32 V | <= 3 % | @SUP_TT@ % | @SUP_SLOW@ % | @SUP_FAST@ % | supply |
-| R3 mismatch, 40 fixed seeds, 200 nA | within 10 %, all oscillate | | worst @MM_WORST@ %, all 40 oscillate | | mismatch |
-| R4 first period after enable, 20 nA | <= 1.5 periods | @ST_TT@ | @ST_SLOW@ | @ST_FAST@ | startup (29 cases) |
-| R5 supply current at 2 uA | <= 30 uA | @IDD@ uA (parked @IDDP@ uA) | | | power |
-| full scale at 2 uA | 9 to 11 MHz, tt only | @FS_TT@ MHz | @FS_SLOW@ MHz (informs) | @FS_FAST@ MHz (informs) | convert |
-| code error of each of three windows | <= 1 count | @CE_TT@ | @CE_SLOW@ | @CE_FAST@ | convert |
-| full-scale code in the product's window | <= 59,999 | @FC_TT@ | @FC_SLOW@ | @FC_FAST@ | convert |
-| start-up of the reference and the ring | started | @BS_TT@ | @BS_SLOW@ | @BS_FAST@ | bias_start (5 cases) |
-| largest loop gain of the reference | <= -6 dB | @BL_TT@ dB | @BL_SLOW@ dB | @BL_FAST@ dB | bias_loop |
-| core alone, frequency at 2 uA (ifc_core.toml) | 7 to 14 MHz | @CORE_TT@ MHz | @CORE_SLOW@ MHz | @CORE_FAST@ MHz | core |
+| R1 INL, end-point fit, 20 nA to 2 uA | <= 2 %FS | 0.10 % | 0.14 % | 0.22 % | inl |
+| S1 INL stretch | <= 0.5 %FS | 0.10 % | 0.14 % | 0.22 % | inl |
+| S2 INL at 1.0 V | <= 2 %FS | 0.14 % | 0.16 % | 0.17 % | inl at vdd = 1.0 |
+| R2 frequency at 200 nA over 1.08 to 1.32 V | <= 3 % | 0.23 % | 0.17 % | 0.68 % | supply |
+| R3 mismatch, 40 fixed seeds, 200 nA | within 10 %, all oscillate | | worst 2.53 %, all 40 oscillate | | mismatch |
+| R4 first period after enable, 20 nA | <= 1.5 periods | 0.345-1.361 | 0.346-1.356 | 0.335-1.349 | startup (29 cases) |
+| R5 supply current at 2 uA | <= 30 uA | 25.6 uA (parked 19.9 uA) | | | power |
+| full scale at 2 uA | 9 to 11 MHz, tt only | 10.00 MHz | 8.06 MHz (informs) | 12.65 MHz (informs) | convert |
+| code error of each of three windows | <= 1 count | 0.00 | 0.06 | 0.35-0.65 | convert |
+| full-scale code in the product's window | <= 59,999 | 29,302 | 23,620 | 37,049 | convert |
+| start-up of the reference and the ring | started | all started | all started | all started | bias_start (5 cases) |
+| largest loop gain of the reference | <= -6 dB | -10.70 dB | -10.88 dB | -10.54 dB | bias_loop |
+| core alone, frequency at 2 uA (ifc_core.toml) | 7 to 14 MHz | 10.00 MHz | 8.06 MHz | 12.64 MHz | core |
 | R6 model against transistors | <= 2 % | not built yet | | | model |
 | R7 counter bench, reset test, slack | pass | not built yet (an Icarus smoke test passes in `make test`) | | | counter_* |
 
-The startup bench's lowest ratios, @ST_LOW@, come from a 2 ns EN-low pulse at T/6: CLK
-shows a runt edge when EN returns while Y2 is still high, and the bench counts it
-(doc/notes/startup_runt_clk_edge.md). The counter marks that window not valid. The
-highest ratio is the long park's.
+The startup bench's lowest ratios (0.345, 0.346 and 0.335 at tt, slow and fast) come
+from a 2 ns EN-low pulse at T/6. CLK shows a runt edge when EN returns while Y2 is still
+high, and the bench counts it (doc/notes/startup_runt_clk_edge.md). The counter marks
+that window not valid. The highest ratio is the long park's.
 
 ### Design targets
 
-The design carries tighter targets than the rows. Figures marked x are extracted (the
-whole run above), s schematic (`signoff sim ... --schematic`, 2026-12-26), and the stage
-figures come from `signoff sim signoff/goolic.toml stage --corner C` on the extracted
-core on 2026-12-25 (the stage has not changed since; the park memory's clear has).
+The design carries tighter targets than the rows. Every figure here is extracted (x):
+the whole run above, except the stage's, which come from `signoff sim
+signoff/goolic.toml stage --corner C` on 2026-12-25 (the stage has not changed since;
+the park memory's clear has).
 
 | target | tt | slow | fast | met |
 |---|---|---|---|---|
-| INL <= 1 %FS at every corner | @INL_TT@ x | @INL_SLOW@ x | @INL_FAST@ x | yes |
-| stretch INL <= 0.5 %FS | @INL_TT@ x | @INL_SLOW@ x | @INL_FAST@ x | yes |
+| INL <= 1 %FS at every corner | 0.10 x | 0.14 x | 0.22 x | yes |
+| stretch INL <= 0.5 %FS | 0.10 x | 0.14 x | 0.22 x | yes |
 | stage trip overshoot <= 15 mV at 2 uA | 12.5 x | 11.5 x | 14.0 x | yes |
 | residual loop delay <= 0.4 ns at 2 uA | 1.35 x | 2.19 x | 0.97 x | no, by choice (below) |
-| supply shift <= 1.5 % | @SUP_TT@ x | @SUP_SLOW@ x | @SUP_FAST@ x | yes |
-| mismatch, worst of 40 <= 5 % | | @MM_WORST@ x | | yes |
-| start-up <= 1.35 periods in every case | @ST_TT@ x | @ST_SLOW@ x | @ST_FAST@ x | no (long park, below) |
-| supply current <= 24 uA at tt | @IDD@ x | | | no (below) |
-| largest loop gain of the reference <= -10 dB | @BL_TT@ x | @BL_SLOW@ x | @BL_FAST@ x | yes |
+| supply shift <= 1.5 % | 0.23 x | 0.17 x | 0.68 x | yes |
+| mismatch, worst of 40 <= 5 % | | 2.53 x | | yes |
+| start-up <= 1.35 periods in every case | 1.361 x | 1.356 x | 1.349 x | no (long park, below) |
+| supply current <= 24 uA at tt | 25.6 x | | | no (below) |
+| largest loop gain of the reference <= -10 dB | -10.70 x | -10.88 x | -10.54 x | yes |
 
 - Residual delay. R_comp is sized for the least INL, not for a zero residual: the trip
   overshoot's delay falls as 1/sqrt(I), so a resistor that cancels all of it at full
@@ -105,13 +105,35 @@ core on 2026-12-25 (the stage has not changed since; the park memory's clear has
   raised the INL (doc/notes/residual_delay_target.md).
 - Supply current. Three attempts (doc/notes/supply_current_target.md): the hold current
   halved to 2.5 uA was kept; half a PL unit a stage and load units at 2 uA were dropped
-  because they cost V_T matching and overshoot. Best figure @IDD@ uA.
-- Start-up. The long park ends its first period at @ST_LONG@ T. The park memory's slow
-  clear (doc/notes/startup_short_park_ramp1.md) added about 30 ns, 0.003 T at 20 nA; the
-  rest is the first ramps' start from a parked mirror. No attempt beyond that analysis
-  was made, and the row's limit (1.5) holds at every corner.
+  because they cost V_T matching and overshoot. Best figure 25.6 uA.
+- Start-up. The long park ends its first period at 1.361, 1.356 and 1.349 T (tt, slow,
+  fast), against 1.341 and 1.336 on the schematic at tt and fast. The park memory's slow
+  clear (doc/notes/startup_short_park_ramp1.md) added about 30 ns, 0.003 T at 20 nA, and
+  the drawn core's wiring most of the rest. No attempt beyond that was made, and the
+  row's limit (1.5) holds at every corner and crossing.
 - Stretch INL. Three recorded attempts (doc/notes/inl_stretch_attempts.md) brought the
   first cut's 0.80 / 0.60 / 1.05 % to the figures above.
+
+### Schematic against extracted
+
+The same benches on the schematics (`signoff sim signoff/goolic.toml BENCH --corner C
+--schematic`, 2026-12-26, commit 7c60ac5) and on the extracted core (x: the whole run
+above; the stage bench on 2026-12-25). The schematics carry no wiring since the core was
+drawn, so their loop delay is shorter and R_comp, sized on the extracted core,
+overcompensates them; that is most of the schematic's INL.
+
+| figure | tt schematic | tt x | slow schematic | slow x | fast schematic | fast x |
+|---|---|---|---|---|---|---|
+| INL, %FS | 1.51 | 0.10 | stopped (1) | 0.14 | 1.48 | 0.22 |
+| supply shift, % | 0.54 | 0.23 | 0.18 | 0.17 | 0.98 | 0.68 |
+| start-up, worst of 29 | 1.341 | 1.361 | stopped (1) | 1.356 | 1.336 | 1.349 |
+| supply current at 2 uA, uA | 23.9 | 25.6 | 19.3 | | 31.9 | |
+| trip overshoot at 2 uA, mV | 7.8 | 12.5 | 7.8 | 11.5 | 8.6 | 14.0 |
+| residual loop delay at 2 uA, ns | -1.29 | 1.35 | -1.16 | 2.19 | -1.11 | 0.97 |
+
+(1) The transient stopped with "timestep too small" on the schematic
+(doc/notes/schematic_slow_timestep_stops.md). The supply current row is judged at tt
+only; the slow and fast schematic figures come from the same bench at those corners.
 
 ### The drawn core
 
@@ -123,7 +145,7 @@ route because the kit's PCells pass its DRC deck as drawn; the same devices from
 Tcl generators failed it (Metal2 area at the contacts, contact bars of rppd, rppd
 without its EXTBlock layer). The script is Python because KLayout's scripting is Python
 or Ruby, not Tcl. It places devices from tables and draws straight wires to named
-tracks; it has no router and writes no schematic. The core is @AREA@ um2.
+tracks; it has no router and writes no schematic. The core is 12,350 um2.
 
 - The mirror is one row of eight 3u/12u fingers and two dummies, common-centroid with
   the diode's fingers at the centre.
@@ -146,7 +168,11 @@ its tests (`tests/test_own_rules.py`) use small layouts with known answers
 
 `make crossings` runs the benches that carry rows (inl, supply, startup, bias_start,
 bias_loop, and the drawn core's own core bench) at the crossings of the specification's
-ranges, outside CI. doc/crossings.rst holds the command and its results.
+ranges, outside CI: ff at 1.08 V and 70 C, ss with bcs passives, ff with wcs passives.
+doc/crossings.rst holds the commands and the results. Every row is met there. The worst
+INL of any corner is the ff and wcs crossing's, 1.76 % against the 2 % row and over the
+1 % target, because R_comp C, 21 % long with wcs passives, overcompensates the fast
+transistors at full scale and no longer empties within the hold.
 
 ## Commands
 

@@ -22,7 +22,7 @@ started. The whole run's CPU time is `time .ci/run`'s user time.
 | CI on record | 5a09435 | 3,130 s | 3,094 s | not printed |
 | A | afb1828 | 3,034 s | 2,996 s | not printed |
 | B | 8f7c5a9 | 1,995 s | 1,987 s | 206 min |
-| C | @C_COMMIT@ | @C_WALL@ s | @C_GOOLIC@ s | @C_USER@ min |
+| C | 36f71d0 | 1,564 s | 1,556 s | 183 min |
 
 Run A had the bias_start deck in one piece (one ngspice a corner, 15 to 21 minutes), the
 inl bench at 27 periods a point and supply at 26. Run B had inl stopping each point
@@ -67,7 +67,32 @@ added the 1 ms ramp with an idle input and convert windows of 6 cycles.
 
 | bench | corner | start (s) | end (s) | minutes |
 |---|---|---|---|---|
-@C_TABLE@
+| inl | fast | 0 | 682 | 11.4 |
+| inl | fast_vdd_1.0 | 0 | 661 | 11.0 |
+| inl | slow | 0 | 733 | 12.2 |
+| inl | slow_vdd_1.0 | 0 | 717 | 11.9 |
+| inl | tt | 0 | 710 | 11.8 |
+| inl | tt_vdd_1.0 | 0 | 698 | 11.6 |
+| supply | slow | 0 | 200 | 3.3 |
+| supply | tt | 0 | 233 | 3.9 |
+| supply | fast | 200 | 451 | 4.2 |
+| mismatch | slow, 40 samples | 233 | 799 | 23.3 |
+| startup | tt | 766 | 1144 | 6.3 |
+| startup | slow | 776 | 1179 | 6.7 |
+| startup | fast | 781 | 1148 | 6.1 |
+| power | tt | 782 | 932 | 2.5 |
+| convert | tt | 785 | 1134 | 5.8 |
+| convert | slow | 796 | 1082 | 4.8 |
+| convert | fast | 798 | 1194 | 6.6 |
+| bias_start | tt | 799 | 1173 | 6.2 |
+| bias_start | slow | 932 | 1249 | 5.3 |
+| bias_start | fast | 1082 | 1375 | 4.9 |
+| bias_loop | tt | 1134 | 1136 | 0.0 |
+| bias_loop | slow | 1136 | 1137 | 0.0 |
+| bias_loop | fast | 1137 | 1139 | 0.0 |
+| fault startup_never_released (supply) | fast | 1377 | 1554 | 3.0 |
+| fault startup_never_released (supply) | slow | 1377 | 1531 | 2.6 |
+| fault startup_never_released (supply) | tt | 1377 | 1538 | 2.7 |
 
 ## What set the changes
 
