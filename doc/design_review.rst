@@ -283,8 +283,8 @@ hold the details.
      - `make convert` took about 30 CPU minutes at low currents.
      - minor (main job)
      - the bench clock scales with the current and the windows are short.
-     - `make convert` at 20 nA, 200 nA and 2 uA: 4.9, 4.6 and 4.0 CPU minutes on the
-       extracted core (README).
+     - `make convert` at 20 nA, 200 nA and 2 uA: 4.6, 4.2 and 3.8 CPU minutes on the
+       extracted core with windows of 6 cycles (README).
    * - RV-11
      - once the core is drawn, a planted slip in spice/ifc_stage.spice or
        ifc_mirror.spice never reaches the extracted netlist, so its fault would pass.

@@ -195,13 +195,14 @@ WINDOW_CYCLES, whose default is the product's 96), runs three windows and judges
 code against its own window. The counter needs its clock faster than the bench clock,
 so `make convert` sets the bench clock to 0.75 of the expected converter clock. The
 rows that signoff prints beside it are judged at 2 uA; at another current `full_scale`
-reads "missed" and only informs. Runs on the extracted core at tt (2026-12-25):
+reads "missed" and only informs. Runs on the extracted core at tt (2026-12-26, commit
+1193ff4, with the three runs at once):
 
 | IIN | bench clock | f_CLK | codes | code error | fs_counts | CPU minutes |
 |---|---|---|---|---|---|---|
-| 20 nA | 80.6 kHz | 112.3 kHz | 14, 14, 14 | 0.07, 0.07, 0.07 | 329 | 4.9 |
-| 200 nA | 755.6 kHz | 1.031 MHz | 14, 14, 14 | 0.35, 0.35, 0.35 | 3,022 | 4.6 |
-| 2 uA | 7.506 MHz | 10.11 MHz | 13, 13, 14 | 0.47, 0.47, 0.53 | 29,629 | 4.0 |
+| 20 nA | 80.6 kHz | 111.2 kHz | 8, 8, 9 | 0.27, 0.27, 0.73 | 326 | 4.6 |
+| 200 nA | 755.6 kHz | 1.021 MHz | 8, 8, 8 | 0.10, 0.10, 0.10 | 2,990 | 4.2 |
+| 2 uA | 7.506 MHz | 10.00 MHz | 8, 8, 8 | 0.00, 0.00, 0.00 | 29,302 | 3.8 |
 
 At 0 A the input is not dead. The sensing path's 500 Mohm still feeds the mirror's
 diode, whose gate sits near 0.97 V at tt, so about 1.9 nA flows and the ring runs at
@@ -209,7 +210,7 @@ diode, whose gate sits near 0.97 V at tt, so about 1.9 nA flows and the ring run
 That is below the product's 32.768 kHz bench clock, which the counter assumes its clock
 exceeds. In the product's window f x window is 28.5 counts, and the counter reads 25 or
 26 (Icarus smoke test at 9.74 kHz, a listed miss of the smoke test). A code near 26, not
-0, therefore means no input. `make convert IIN=0` runs 8.0 us, in which the ring makes
+0, therefore means no input. `make convert IIN=0` runs 6.4 us, in which the ring makes
 no whole period; it says so, prints the three window codes (0), and prints no frequency
 and no code error.
 

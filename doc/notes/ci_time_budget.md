@@ -13,7 +13,9 @@ build/signoff/goolic/spec/BENCH/CORNER/. The minutes below are the time from the
 the last log of each run, so they are wall minutes of a single-thread run on a machine
 that ran 8 to 12 such runs at once, not CPU minutes. A run that shares the cores with
 more runs than there are cores reads long. The start is seconds after the first bench
-started. The whole run's CPU time is `time .ci/run`'s user time.
+started. The whole run's CPU time is `time .ci/run`'s user time. Since run B, a
+bias_start run is three ngspice processes at once, so its minutes are the longest
+group's, and its CPU minutes about twice to three times that.
 
 ## Whole runs on a clean clone
 
