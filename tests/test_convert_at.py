@@ -1,6 +1,3 @@
-"""Tests of the main job's argument handling (benches/convert_at.py): a malformed or
-out-of-range current stops before anything runs."""
-
 import os
 import subprocess
 import sys

@@ -1,10 +1,3 @@
-"""Tests of the benches' measurement code (benches/lib/ifcmeas.py) and its post scripts.
-
-Each measurement meets a signal with a known answer, tight enough to catch a factor of 2,
-a swapped edge or a swapped sign; a worst-case pick meets unequal values in both orders;
-a missing or garbled input must fail.
-"""
-
 import os
 import subprocess
 import sys

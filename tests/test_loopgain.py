@@ -1,7 +1,3 @@
-"""Tests of the loop-gain code (benches/lib/loopgain.py): the break lands on the one gate
-it names and keeps its load, and the peak is read from a response of known shape; a
-netlist without that gate, or with two, and a garbled response must fail."""
-
 import math
 import os
 import sys

@@ -1,12 +1,3 @@
-"""Tests of the convert bench's post script (benches/lib/post_convert.py).
-
-A synthetic convert.dat and run.log with a known CLK frequency, a known bench clock, a
-known bench window and known codes at the counter's read times: the script must find
-each window's code, print code_err against the bench's window and fs_counts against the
-product's, and refuse a missing, garbled or wrong window length, a code that changes off
-the reads, a code with an unknown bit, a VALID that never rises, and a missing file.
-"""
-
 import os
 import subprocess
 import sys

@@ -1,11 +1,3 @@
-"""Tests of the power bench's post script (benches/lib/post_power.py) and ifcmeas.parked_span.
-
-A made-up run: parked for 1 us at a known supply current, then a 10 MHz clock at another,
-with a ripple that averages out over whole periods. Both figures must come out with the
-input current taken off, each from its own span; an EN that never rises, or starts high,
-and a file short of a column must fail.
-"""
-
 import math
 import os
 import subprocess

@@ -1,10 +1,3 @@
-"""Tests of the startup bench's measurement (ifcmeas.first_period_ratios, post_startup.py).
-
-A made-up sequence of an ideal ring with known first-period ratios: the measurement must
-return them, and must refuse a ring that stays parked after a pulse, a transient that
-stops short, a pulse of the wrong width or phase, and a missing or garbled file.
-"""
-
 import os
 import subprocess
 import sys
