@@ -33,8 +33,8 @@ three corners:
 
 signoff/crossings/goolic_crossings.toml holds these corners and rows of its own that
 carry the specification's limits, on the same cells as CI (the core extracted, the
-reference and the buffer as schematics). We ran, on 2026-12-26 at commit 7c60ac5 (the
-circuit and benches of the whole CI run in the README):
+reference and the buffer as schematics). We ran on 2026-12-26, with the circuits and
+benches of the whole CI run in the README:
 
 ::
 
@@ -43,9 +43,9 @@ circuit and benches of the whole CI run in the README):
 
 The first command ran inl, startup, bias_start, bias_loop and the core bench at the
 three crossings in 1,587 s on 8 cores. Its supply row was refused, because the supply
-deck sweeps its own supply and never reads {vdd}; the row then got the reason that the
-locked supply row has, and the second command ran the supply bench alone at the three
-crossings.
+deck sweeps its own supply and never reads {vdd}. The row then got the reason that the
+locked supply row has (commit 36f71d0), and the second command ran the supply bench
+alone at the three crossings. The first command ran at commit 7c60ac5.
 
 .. list-table:: Results
    :header-rows: 1
