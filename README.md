@@ -51,7 +51,8 @@ the blocks and their sizes, doc/benches.rst the benches.
 ## Results
 
 Every figure in the first table is from one whole `.ci/run` on a clean clone of commit
-36f71d0 on 2026-12-26 (1,564 s on 8 cores). The core (mirror, stages, park logic) is
+36f71d0 on 2026-12-26 (1,564 s on 8 cores; a later run of 3ade920, which changed only
+documents and comments, took 1,650 s). The core (mirror, stages, park logic) is
 simulated as extracted from its layout with wiring capacitance; the reference and the
 output buffer are schematics. signoff/goolic.toml ended SIGNOFF OPEN, with every
 transistor row met and only the model and counter rows open; signoff/ifc_core.toml

@@ -25,6 +25,7 @@ group's, and its CPU minutes about twice to three times that.
 | A | afb1828 | 3,034 s | 2,996 s | not printed |
 | B | 8f7c5a9 | 1,995 s | 1,987 s | 206 min |
 | C | 36f71d0 | 1,564 s | 1,556 s | 183 min |
+| D | 3ade920 | 1,650 s | 1,641 s | 195 min |
 
 Run A had the bias_start deck in one piece (one ngspice a corner, 15 to 21 minutes), the
 inl bench at 27 periods a point and supply at 26. Run B had inl stopping each point
@@ -32,7 +33,9 @@ early from the last point's frequency, supply at 14 periods, the mismatch nomina
 by the samples, mismatch at C x 3 mV / I, bias_start in three groups of cases at once,
 and signoff/ifc_core.toml at the lowest priority. A scratch study of the 1 ms ramp ran
 beside run B's last bias_start corner, so that corner and the faults read long. Run C
-added the 1 ms ramp with an idle input and convert windows of 6 cycles.
+added the 1 ms ramp with an idle input and convert windows of 6 cycles. Run D changed
+only documents, test headers and the CI script's comments against run C, and shows how
+much a whole run varies from one clone to the next.
 
 ## Run B, per bench and corner
 
