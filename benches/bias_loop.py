@@ -48,11 +48,7 @@ def main():
                               stderr=subprocess.STDOUT, timeout=600, check=False)
     if done.returncode != 0:
         raise RuntimeError(f"ngspice failed (exit {done.returncode}); see {work}/run.log")
-    with open(os.path.join(work, "run.log")) as handle:
-        log = handle.read().splitlines()
-    errors = [line for line in log if line.lower().startswith("error")]
-    if errors:
-        raise RuntimeError(f"ngspice: {errors[0]}; see {work}/run.log")
+    log = cmddeck.read_log(work)
     op = [line.split() for line in log if line.startswith("loop_op ")]
     if len(op) != 1 or len(op[0]) != 2:
         raise RuntimeError(f"no operating point line in {work}/run.log")

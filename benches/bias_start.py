@@ -36,11 +36,7 @@ def write_group(folder, name, cases, header, netlist, body):
 
 def figures_of(work, expected):
     """The run's 'case NAME' lines and 'name = value' figures, in order; checks the cases."""
-    with open(os.path.join(work, "run.log")) as handle:
-        log = handle.read().splitlines()
-    errors = [line for line in log if line.lower().startswith("error")]
-    if errors:
-        raise RuntimeError(f"ngspice: {errors[0]}; see {work}/run.log")
+    log = cmddeck.read_log(work)
     out, cases = [], []
     for line in log:
         if line.startswith("case "):

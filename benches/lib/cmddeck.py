@@ -35,3 +35,13 @@ def write_deck(work, title, header, netlist, body, with_stdcells=True):
         for model in OSDI:
             handle.write(f"osdi {osdi}/{model}\n")
     return path
+
+
+def read_log(work):
+    """The lines of work/run.log; a line of ngspice that starts with 'error' is a failure."""
+    with open(os.path.join(work, "run.log")) as handle:
+        log = handle.read().splitlines()
+    errors = [line for line in log if line.lower().startswith("error")]
+    if errors:
+        raise RuntimeError(f"ngspice: {errors[0]}; see {work}/run.log")
+    return log
