@@ -7,11 +7,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib
 import cmddeck  # noqa: E402
 
 DECK = os.path.join(cmddeck.ROOT, "benches", "bias_start.sp")
-LOOP = "foreach k 1 2 3 4 5 6 7 8"
+LOOP = "foreach k 1 2 3 4 5 6 7 8 9"
 GROUPS = {      # each start-up case with its own reference
     "g200n": ("1 4 6", ["ramp_10u", "in_step"]),
     "g2u": ("2 7 8", ["ramp_2u", "inphase_2u"]),
     "g20n": ("3 5", ["ramp_1m"]),
+    "g2u_set": ("2 9", ["tripped_2u"]),
 }
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TIMEOUT_S = 40 * 60

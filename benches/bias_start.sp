@@ -13,6 +13,9 @@ GOOLIC bias_start: start-up of the sense-load reference and of the ring with EN 
 .param i0=200n
 .param i1=200n
 .param tin=2m
+* ramps at r0, X1 to X3 at x0 x the supply
+.param r0=0
+.param x0=1
 
 * SUPPLY AND EN
 * The dc values of 0 serve only the probe's operating points, which then need not solve
@@ -38,9 +41,9 @@ xload clk_pin clk vddl 0 sg13g2_buf_2
 cwire clk 0 50f
 
 * INITIAL STATE
-* ramps at 0, X1 to X3 and QN at the supply
-.ic v(xdut.xcore.ramp1)=0 v(xdut.xcore.ramp2)=0 v(xdut.xcore.ramp3)=0
-+ v(xdut.xcore.x1)={vs*vdd} v(xdut.xcore.x2)={vs*vdd} v(xdut.xcore.x3)={vs*vdd}
+* QN at the supply: the park memory clear
+.ic v(xdut.xcore.ramp1)={r0} v(xdut.xcore.ramp2)={r0} v(xdut.xcore.ramp3)={r0}
++ v(xdut.xcore.x1)={x0*vs*vdd} v(xdut.xcore.x2)={x0*vs*vdd} v(xdut.xcore.x3)={x0*vs*vdd}
 + v(xdut.xcore.qn)={vs*vdd}
 
 * I_UNIT PROBE
@@ -55,7 +58,7 @@ vunit ounit 0 0.4
 save v(clk) v(vdd) v(xdut.pl) v(xdut.xcore.qn)
 
 * CASES
-foreach k 1 2 3 4 5 6 7 8
+foreach k 1 2 3 4 5 6 7 8 9
   if $k = 1
     set case = ref_200n
     alterparam tr=1n
@@ -65,6 +68,8 @@ foreach k 1 2 3 4 5 6 7 8
     alterparam i0=200n
     alterparam i1=200n
     alterparam tin=2m
+    alterparam r0=0
+    alterparam x0=1
     set tmeas = 3u
     set nmid = 4
     set nend = 7
@@ -80,6 +85,8 @@ foreach k 1 2 3 4 5 6 7 8
     alterparam i0=2u
     alterparam i1=2u
     alterparam tin=2m
+    alterparam r0=0
+    alterparam x0=1
     set tmeas = 0.5u
     set nmid = 4
     set nend = 7
@@ -95,6 +102,8 @@ foreach k 1 2 3 4 5 6 7 8
     alterparam i0=20n
     alterparam i1=20n
     alterparam tin=2m
+    alterparam r0=0
+    alterparam x0=1
     set tmeas = 16u
     set nmid = 3
     set nend = 5
@@ -110,6 +119,8 @@ foreach k 1 2 3 4 5 6 7 8
     alterparam i0=200n
     alterparam i1=200n
     alterparam tin=2m
+    alterparam r0=0
+    alterparam x0=1
     set tmeas = 16u
     set nmid = 4
     set nend = 7
@@ -128,6 +139,8 @@ foreach k 1 2 3 4 5 6 7 8
     alterparam i0=0
     alterparam i1=20n
     alterparam tin=1.001m
+    alterparam r0=0
+    alterparam x0=1
     set tmeas = 1.045m
     set nmid = 3
     set nend = 5
@@ -144,6 +157,8 @@ foreach k 1 2 3 4 5 6 7 8
     alterparam i0=0
     alterparam i1=200n
     alterparam tin=6u
+    alterparam r0=0
+    alterparam x0=1
     set tmeas = 18u
     set nmid = 4
     set nend = 7
@@ -160,6 +175,8 @@ foreach k 1 2 3 4 5 6 7 8
     alterparam i0=2u
     alterparam i1=2u
     alterparam tin=2m
+    alterparam r0=0
+    alterparam x0=1
     set tmeas = 3.5u
     set nmid = 4
     set nend = 7
@@ -176,6 +193,29 @@ foreach k 1 2 3 4 5 6 7 8
     alterparam i0=2u
     alterparam i1=2u
     alterparam tin=2m
+    alterparam r0=0
+    alterparam x0=1
+    set tmeas = 0.5u
+    set nmid = 4
+    set nend = 7
+    set tmax = 0.21n
+    set tref = "$tref2u"
+    set iref = "$iref2u"
+  end
+  if $k = 9
+    * The three stages tripped together, the pattern that the set decode reads, with the
+    * memory clear: the decode must set it. The in-phase start of case 8 breaks up on
+    * the extracted core before the decode fires.
+    set case = tripped_2u
+    alterparam tr=1n
+    alterparam vs=1
+    alterparam ens=1
+    alterparam ten=2n
+    alterparam i0=2u
+    alterparam i1=2u
+    alterparam tin=2m
+    alterparam r0=0.6
+    alterparam x0=0
     set tmeas = 0.5u
     set nmid = 4
     set nend = 7
@@ -203,14 +243,18 @@ foreach k 1 2 3 4 5 6 7 8
   meas tran tb when v(clk)=$&vh rise=$nend td=$tmeas
   let tper = (tb - ta) / ($nend - 1)
 
-  * set decode of inphase_2u, printed only
-  * On the extracted core the in-phase state breaks up before the decode fires, so the
-  * case cannot ask for it.
-  if $k = 8
+  * SET DECODE
+  * Printed for cases 8 and 9, asked of case 9 only: on the extracted core the in-phase
+  * start of case 8 breaks up before the decode fires.
+  let decode_ok = 1
+  if $k > 7
     let qn_min = 10
     meas tran qn_min min v(xdut.xcore.qn) from=0 to=$tmeas
     let decode_set = qn_min lt vh
     print qn_min decode_set
+    if $k = 9
+      let decode_ok = decode_set
+    end
   end
 
   * V_SG of PL over each half
@@ -227,6 +271,7 @@ foreach k 1 2 3 4 5 6 7 8
   set tav = "$&ta"
   set tbv = "$&tb"
   set tlastv = "$&tlast"
+  set decodeokv = "$&decode_ok"
 
   * I_UNIT AT EACH HALF'S V_SG
   alter vgp dc = $vsga
@@ -243,6 +288,7 @@ foreach k 1 2 3 4 5 6 7 8
   let i_a = abs($iua)
   let i_b = abs($iub)
   let reached = $tlastv >= $tstop * 0.999999
+  let decode_ok = $decodeokv
 
   * REFERENCES
   if $k = 1
@@ -270,7 +316,7 @@ foreach k 1 2 3 4 5 6 7 8
     let iref_dev = abs(i_b - $iref) / $iref
     let iref_drift = abs(i_b - i_a) / (i_b + 1e-15)
     let started = 0
-    if reached & (ta > 0) & (tb > ta) & (abs(period_dev_pct) < 5) & (iref_dev < 0.01) & (iref_drift < 0.005)
+    if reached & decode_ok & (ta > 0) & (tb > ta) & (abs(period_dev_pct) < 5) & (iref_dev < 0.01) & (iref_drift < 0.005)
       let started = 1
     end
     let i_ref_ua = i_b * 1e6

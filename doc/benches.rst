@@ -366,7 +366,7 @@ Start-up of the reference (bias_start)
 
 The bias_start bench starts the sense-load reference and the ring with EN high, on the
 whole converter as transistors. Three references are EN-started (EN rises on a steady
-supply from a long park), and five start-up cases are judged against them.
+supply from a long park), and six start-up cases are judged against them.
 
 .. list-table:: Cases
    :header-rows: 1
@@ -377,7 +377,7 @@ supply from a long park), and five start-up cases are judged against them.
    * - ref_200n
      - 200 nA, the EN-started period for ramp_10u and in_step
    * - ref_2u
-     - 2 uA, for ramp_2u and inphase_2u
+     - 2 uA, for ramp_2u, inphase_2u and tripped_2u
    * - ref_20n
      - 20 nA, for ramp_1m
    * - ramp_10u
@@ -392,12 +392,17 @@ supply from a long park), and five start-up cases are judged against them.
      - VDD 0 to vdd in 1 us, EN high, 2 uA (the park memory starts set)
    * - inphase_2u
      - steady supply, EN high, 2 uA, from the in-phase state with the park memory clear
+   * - tripped_2u
+     - steady supply, EN high, 2 uA, from the three stages tripped together (ramps at
+       0.6 V, X1 to X3 at 0) with the park memory clear; the set decode must set it
 
 The ring would fall into its normal sequence within a cycle even without the set decode
 (note "bias_start: the in-phase start passes with the set decode broken",
-doc/notes/bias_start_inphase_decode.md). The case prints whether the decode set the
+doc/notes/bias_start_inphase_decode.md). inphase_2u prints whether the decode set the
 memory (QN below mid-supply before the window) but does not ask for it: on the schematic
 the decode sets it, on the extracted core the in-phase state breaks up before it does.
+tripped_2u starts in the pattern that the decode reads, Y1, Y2 and Y3 high together,
+and asks that the decode set the memory before the window.
 
 Each case sets the deck's parameters:
 
@@ -410,9 +415,10 @@ Each case sets the deck's parameters:
 The sources' dc values (0) serve only the probe's operating points after each transient,
 which then need not solve a running ring. A transient starts from the pwl's value at 0.
 
-Every transient starts with the three ramps at 0, and X1 to X3 and the memory node QN at
-the supply (at 0 on a supply ramp, vs = 0). With EN high on a steady supply (inphase_2u)
-this is the in-phase state with the memory clear. With EN low the ring parks from it
+Every transient starts with the memory node QN at the supply (at 0 on a supply ramp,
+vs = 0), the three ramps at r0 and X1 to X3 at x0 times QN's start. Every case but
+tripped_2u has r0 = 0 and x0 = 1. With EN high on a steady supply (inphase_2u) this is
+the in-phase state with the memory clear. With EN low the ring parks from it
 within about 30 ns, long before EN rises.
 
 The sensing path's sink saturates as a subthreshold NMOS does, I (1 - exp(-V / 25 mV)),
@@ -441,6 +447,7 @@ A start-up case is started when all of these hold:
   reference's, and moved less than 0.5 % between the halves.
 - The CLK period, averaged over whole periods, is within 5 % of the EN-started one.
 - The transient reached its stop time.
+- For tripped_2u, QN fell below mid-supply before the window (the decode set the memory).
 
 .. list-table:: Printed figures
    :header-rows: 1
@@ -456,8 +463,8 @@ A start-up case is started when all of these hold:
    * - period_dev_pct
      - (period - EN-started period) / EN-started period, in %
    * - qn_min, decode_set
-     - inphase_2u only, the lowest QN before the window and whether it fell below
-       mid-supply
+     - inphase_2u and tripped_2u, the lowest QN before the window and whether it fell
+       below mid-supply
 
 The step is at most C x 3 mV / I with C = 140 fF, which is 21 ns at 20 nA, 2.1 ns at
 200 nA and 0.21 ns at 2 uA. The 1 ms ramp keeps 14 ns (C x 2 mV / 20 nA): at 21 ns
@@ -469,10 +476,10 @@ and the case takes 200 CPU seconds at tt (`signoff sim` of the case alone, 2026-
 The 10 us and 1 us ramps still carry 200 nA and 2 uA through the ramp, so the sink's
 compliance near ground is still exercised while VDD rises.
 
-The bench command (benches/bias_start.py) runs the deck in three groups at once. The
-deck's eight cases run one after another, but each start-up case needs only its own
-EN-started reference. The cases are therefore split into three groups that run as three
-ngspice processes side by side, one thread each.
+The bench command (benches/bias_start.py) runs the deck in four groups at once. The
+deck's nine cases would run one after another, but each start-up case needs only its own
+EN-started reference. The cases are therefore split into four groups that run as four
+ngspice processes side by side, one thread each; ref_2u runs in two of them.
 
 .. list-table:: Groups
    :header-rows: 1
@@ -485,12 +492,14 @@ ngspice processes side by side, one thread each.
      - 2 7 8 (ref_2u, ramp_2u, inphase_2u)
    * - g20n
      - 3 5 (ref_20n, ramp_1m)
+   * - g2u_set
+     - 2 9 (ref_2u, tripped_2u)
 
 signoff runs the command once for each corner, from the project's root, with
 SIGNOFF_HEADER, SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR. Each group's deck is
 benches/bias_start.sp with the corner's models, the cells and the levels above them in
 front of its body, and its case loop narrowed to the group. The deck must hold exactly
-one ``foreach k 1 2 3 4 5 6 7 8`` line. Each group may run for 40 minutes. The figures
+one ``foreach k 1 2 3 4 5 6 7 8 9`` line. Each group may run for 40 minutes. The figures
 that the runs print (``name = value``) are printed again, group by group, each start-up
 case after its ``case NAME`` line. The command exits non-zero when an ngspice run fails,
 stops with an error or times out, or a case is missing.

@@ -45,7 +45,16 @@ The first command ran inl, startup, bias_start, bias_loop and the core bench at 
 three crossings in 1,587 s on 8 cores. Its supply row was refused, because the supply
 deck sweeps its own supply and never reads {vdd}. The row then got the reason that the
 locked supply row has (commit 36f71d0), and the second command ran the supply bench
-alone at the three crossings. The first command ran at commit 7c60ac5.
+alone at the three crossings. The first command ran at commit 7c60ac5. After the
+bias_start bench gained its case tripped_2u (the set decode from the pattern it reads),
+the bench alone ran again at the three crossings:
+
+::
+
+    signoff sim signoff/crossings/goolic_crossings.toml bias_start --corner C
+
+All six cases started at each crossing, tripped_2u with QN down to -47, -49 and -51 mV
+(fast_hot_low, ss_bcs, ff_wcs).
 
 .. list-table:: Results
    :header-rows: 1
@@ -70,7 +79,7 @@ alone at the three crossings. The first command ran at commit 7c60ac5.
      - 1.350
      - 1.359
      - 1.348
-   * - start-up of the reference and the ring, 5 cases
+   * - start-up of the reference and the ring, 5 cases, then 6
      - started
      - all
      - all

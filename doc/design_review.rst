@@ -211,15 +211,16 @@ hold the details.
      - serious (DR-3, main function)
      - bias_start case inphase_2u: .ic with the ramps at 0, X1..X3 and QN high, EN high,
        2 uA; it prints the least QN before its window (qn_min) and whether the decode
-       set the memory.
-     - the case starts at every corner (period within 0.18 % of the EN-started
-       one). On the schematic at tt the decode sets the memory (QN down to -20 mV);
-       with the deliberate test bug tests/faults/set_decode_broken.patch (XQS's gate on
-       VSS) on a copy, QN stays at 1.186 V and a case that asks for the set fails
-       (`signoff sim ... bias_start --corner tt --schematic`). On the extracted core the
-       in-phase state breaks up before the decode fires (qn_min 1.18 / 1.06 / 1.29 V), so the case
-       cannot ask for the set and passes with the decode broken. Open: the decode has
-       no covering test on the drawn core (doc/notes/bias_start_inphase_decode.md).
+       set the memory. On the extracted core that start breaks up before the decode
+       fires, so case tripped_2u starts in the pattern that the decode reads (ramps at
+       0.6 V, X1..X3 low, QN high, EN high, 2 uA) and asks that the decode set the
+       memory.
+     - both cases start at every corner in the whole run. With the deliberate test bug
+       tests/faults/set_decode_broken.patch (XQS's gate on ENB, in the schematic and in
+       the drawing script) on a copy, `signoff sim signoff/goolic.toml bias_start
+       --corner C` on the extracted core gives qn_min 1.178 / 1.058 / 1.292 V for
+       tripped_2u, which fails, and the row bias_startup is missed at tt, slow and fast
+       (2026-12-26, doc/notes/bias_start_inphase_decode.md).
    * - RV-4
      - the 1 ms supply ramp was left out of bias_start; its transient stalled near
        VDD = 0.48 V.
