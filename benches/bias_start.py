@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
@@ -53,25 +52,10 @@ def figures_of(work, expected):
 def main():
     folder, netlist, header = cmddeck.signoff_inputs()
     body = body_of_deck()
-    runs = {}
-    for name, (cases, _) in GROUPS.items():
-        work = write_group(folder, name, cases, header, netlist, body)
-        log = open(os.path.join(work, "run.log"), "w")
-        runs[name] = (work, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work,
-                                                  stdout=log, stderr=subprocess.STDOUT))
-    failed = []
-    for name, (work, log, process) in runs.items():
-        try:
-            code = process.wait(timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            code = "time-out"
-        log.close()
-        if code != 0:
-            failed.append(f"ngspice failed on group {name} (exit {code}); see {work}/run.log")
-    if failed:
-        raise RuntimeError("; ".join(failed))
-    for name, (work, _, _) in runs.items():
+    works = {name: write_group(folder, name, cases, header, netlist, body)
+             for name, (cases, _) in GROUPS.items()}
+    cmddeck.run_at_once(works, TIMEOUT_S)
+    for name, work in works.items():
         print(f"group {name}: {work}")
         for line in figures_of(work, GROUPS[name][1]):
             print(line)

@@ -35,7 +35,8 @@ let sup[0] = 1.08
 let sup[1] = 1.20
 let sup[2] = 1.32
 
-* 18 periods after EN at each supply
+* 14 periods of 1.3 us after EN at each supply
+* benches/supply.py runs each supply apart, the loop narrowed to it
 let tmax = 140f * 3m / 200n
 let tstop = 50n + 14 * 2.6e-13 / 200n
 let k = 0

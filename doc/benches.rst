@@ -25,7 +25,7 @@ bench is a Python script that writes its own decks, runs ngspice and prints its 
      - R1, S1, S2
      - frequency at seven currents, 20 nA to 2 uA
    * - supply
-     - supply.sp, post_supply.py
+     - supply.sp, supply.py
      - R2
      - frequency at 200 nA on three supplies
    * - power
@@ -261,9 +261,14 @@ supply the input settles parked, EN rises at 50 ns, and CLK is written with a
 ``supply_point INDEX VDD MAX_STEP FILE`` line in the log. The transient runs 14 periods
 of 1.3 us, about 19 whole periods at tt, 15 at slow and 24 at fast.
 
-The post script (benches/lib/post_supply.py) averages at least 8 whole periods at each
-supply, after the first two edges. A ring whose start-up fault makes it 25 % slower
-still gives 9.
+The bench command (benches/supply.py) runs the deck once for each supply, the three
+runs at once as three ngspice processes of one thread, each with the deck's supply loop
+narrowed to its point (the deck must hold exactly one ``let k = 0`` and one ``while k <
+3`` line). It fails when a run fails, prints an error line or times out (20 minutes).
+It then averages at least 8 whole periods at each supply, after the first two edges. A
+ring whose start-up fault makes it 25 % slower still gives 9. In one process the three
+points took about three times as long, and the planted fault's reruns of this bench
+are the last minutes of a whole run.
 
 .. list-table:: Printed figures
    :header-rows: 1

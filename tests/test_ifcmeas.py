@@ -304,12 +304,50 @@ def test_post_inl_with_a_point_missing_fails(tmp_path):
     assert "inl_pct" not in done.stdout
 
 
-def test_post_supply_end_to_end(tmp_path):
-    shift = {1.08: 0.99, 1.2: 1.0, 1.32: 1.02}
-    fake_run(tmp_path, "supply_point", [1.08, 1.2, 1.32], lambda v: 2e6 * shift[round(v, 2)])
-    done = run_post("post_supply.py", tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert figure(done.stdout, "shift_pct") == pytest.approx(3.0, rel=1e-3)
+def fake_supply_runs(folder, shift):
+    """One folder a supply point, as benches/supply.py runs them, each with its own index."""
+    works = []
+    for k, vdd in enumerate(sorted(shift)):
+        work = folder / f"point{k}"
+        work.mkdir()
+        fake_run(work, "supply_point", [vdd], lambda v: 2e6 * shift[round(v, 2)])
+        log = (work / "run.log").read_text().replace(f"supply_point 0 ", f"supply_point {k} ")
+        (work / "run.log").write_text(log)
+        works.append(str(work))
+    return works
+
+
+def test_supply_figures_end_to_end(tmp_path):
+    import supply
+    works = fake_supply_runs(tmp_path, {1.08: 0.99, 1.2: 1.0, 1.32: 1.02})
+    printed = "\n".join(supply.figures(works))
+    assert figure(printed, "shift_pct") == pytest.approx(3.0, rel=1e-3)
+    assert figure(printed, "f_mhz_2") == pytest.approx(2.04, rel=1e-4)
+
+
+def test_supply_point_with_the_wrong_index_fails(tmp_path):
+    import supply
+    works = fake_supply_runs(tmp_path, {1.08: 0.99, 1.2: 1.0, 1.32: 1.02})
+    works[1], works[2] = works[2], works[1]
+    with pytest.raises(MeasureError):
+        supply.figures(works)
+
+
+def test_supply_point_with_an_ngspice_error_fails(tmp_path):
+    import supply
+    works = fake_supply_runs(tmp_path, {1.08: 0.99, 1.2: 1.0, 1.32: 1.02})
+    with open(os.path.join(works[0], "run.log"), "a") as handle:
+        handle.write("Error: no such vector v(clk)\n")
+    with pytest.raises(RuntimeError):
+        supply.figures(works)
+
+
+def test_supply_deck_narrows_to_one_point():
+    import supply
+    body = supply.body_of_deck()
+    narrowed = supply.point_body(body, 2)
+    assert "let k = 2" in narrowed and "while k < 3" in narrowed
+    assert not any(line.lower().startswith(".include") for line in narrowed)
 
 
 def test_mismatch_nominal_header_drops_only_the_mismatch_sections():

@@ -1,4 +1,5 @@
 import os
+import subprocess
 
 ROOT = os.getcwd()
 LEVELS = ["spice/goolic.spice"]
@@ -45,3 +46,26 @@ def read_log(work):
     if errors:
         raise RuntimeError(f"ngspice: {errors[0]}; see {work}/run.log")
     return log
+
+
+def run_at_once(works, timeout_s):
+    """ngspice on run.sp in each named folder, all at once, each logging to run.log; fails
+    on a run that exits non-zero or outlasts timeout_s."""
+    runs = {}
+    for name, work in works.items():
+        log = open(os.path.join(work, "run.log"), "w")
+        runs[name] = (work, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work,
+                                                  stdout=log, stderr=subprocess.STDOUT))
+    failed = []
+    for name, (work, log, process) in runs.items():
+        try:
+            code = process.wait(timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            code = "time-out"
+        log.close()
+        if code != 0:
+            failed.append(f"ngspice failed on {name} (exit {code}); see {work}/run.log")
+    if failed:
+        raise RuntimeError("; ".join(failed))

@@ -216,8 +216,9 @@ def log_points(lo, hi, count):
     return [lo * ratio ** k for k in range(count)]
 
 
-def read_points(log_path, tag, count):
-    """[(value, max_step, file)] from the 'TAG INDEX VALUE MAX_STEP FILE' lines of a log."""
+def read_points(log_path, tag, count, first=0):
+    """[(value, max_step, file)] from the 'TAG INDEX VALUE MAX_STEP FILE' lines of a log,
+    indices first to first + count - 1."""
     points = {}
     try:
         with open(log_path) as handle:
@@ -234,9 +235,10 @@ def read_points(log_path, tag, count):
         if index in points:
             raise MeasureError(f"{tag} {index} given twice")
         points[index] = (_number(fields[2], tag), _number(fields[3], tag), fields[4])
-    if sorted(points) != list(range(count)):
-        raise MeasureError(f"{tag} points {sorted(points)} in {log_path}, not 0..{count - 1}")
-    return [points[k] for k in range(count)]
+    indices = list(range(first, first + count))
+    if sorted(points) != indices:
+        raise MeasureError(f"{tag} points {sorted(points)} in {log_path}, not {first}..{first + count - 1}")
+    return [points[k] for k in indices]
 
 
 def clock_frequency(path, max_step, skip=2, min_periods=20):
