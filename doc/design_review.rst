@@ -164,9 +164,9 @@ Review of the landed first cut (RV)
 
 The circuit, the benches and their waveforms were read as they landed; RV-1 was
 confirmed in a simulation at tt, the others found by reading. Unless a row names another
-run, its figures come from the whole `.ci/run` of commit 36f71d0 on 2026-12-26, on the
-extracted core; scratch copies carried the planted faults, and the notes named below
-hold the details.
+run, its figures come from the whole `.ci/run` of commit 626ceb3 on 2026-12-26, on the
+extracted core (the same figures as the run of 36f71d0); scratch copies carried the
+planted faults, and the notes named below hold the details.
 
 .. list-table::
    :header-rows: 1
@@ -277,8 +277,9 @@ hold the details.
        the product's 96 unchanged); the configurations run at once, the lesser ones at
        the lowest priority; the time-step bound is C x 3 mV / I after a recorded study;
        the inl and supply benches stop sooner, the mismatch bench simulates each
-       corner's nominal once, and bias_start runs its cases in three groups.
-     - .ci/run prints each configuration's wall time: 1,564 s for the whole run
+       corner's nominal once, bias_start runs its cases in four groups and supply its
+       three supplies at once.
+     - .ci/run prints each configuration's wall time: 1,608 s for the whole run
        (doc/notes/ci_time_budget.md, doc/notes/timestep_study.md).
    * - RV-10
      - `make convert` took about 30 CPU minutes at low currents.

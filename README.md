@@ -51,8 +51,9 @@ the blocks and their sizes, doc/benches.rst the benches.
 ## Results
 
 Every figure in the first table is from one whole `.ci/run` on a clean clone of commit
-36f71d0 on 2026-12-26 (1,564 s on 8 cores; a later run of 3ade920, which changed only
-documents and comments, took 1,650 s). The core (mirror, stages, park logic) is
+626ceb3 on 2026-12-26 (1,608 s on 8 cores). The earlier whole runs of 36f71d0 (before
+bias_start's sixth case) and 0494d7c (before the supply bench ran its three supplies at
+once) gave the same figures. The core (mirror, stages, park logic) is
 simulated as extracted from its layout with wiring capacitance; the reference and the
 output buffer are schematics. signoff/goolic.toml ended SIGNOFF OPEN, with every
 transistor row met and only the model and counter rows open; signoff/ifc_core.toml
@@ -70,7 +71,7 @@ ended SIGNOFF PASS.
 | full scale at 2 uA | 9 to 11 MHz, tt only | 10.00 MHz | 8.06 MHz (informs) | 12.65 MHz (informs) | convert |
 | code error of each of three windows | <= 1 count | 0.00 | 0.06 | 0.35-0.65 | convert |
 | full-scale code in the product's window | <= 59,999 | 29,302 | 23,620 | 37,049 | convert |
-| start-up of the reference and the ring | started | all started | all started | all started | bias_start (5 cases) |
+| start-up of the reference and the ring | started | all started | all started | all started | bias_start (6 cases) |
 | largest loop gain of the reference | <= -6 dB | -10.70 dB | -10.88 dB | -10.54 dB | bias_loop |
 | core alone, frequency at 2 uA (ifc_core.toml) | 7 to 14 MHz | 10.00 MHz | 8.06 MHz | 12.64 MHz | core |
 | R6 model against transistors | <= 2 % | not built yet | | | model |

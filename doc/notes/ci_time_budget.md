@@ -14,8 +14,8 @@ the last log of each run, so they are wall minutes of a single-thread run on a m
 that ran 8 to 12 such runs at once, not CPU minutes. A run that shares the cores with
 more runs than there are cores reads long. The start is seconds after the first bench
 started. The whole run's CPU time is `time .ci/run`'s user time. Since run B, a
-bias_start run is three ngspice processes at once, so its minutes are the longest
-group's, and its CPU minutes about twice to three times that.
+bias_start run is three ngspice processes at once (four since run E), so its minutes are
+the longest group's, and its CPU minutes about twice to three times that.
 
 ## Whole runs on a clean clone
 
@@ -26,6 +26,8 @@ group's, and its CPU minutes about twice to three times that.
 | B | 8f7c5a9 | 1,995 s | 1,987 s | 206 min |
 | C | 36f71d0 | 1,564 s | 1,556 s | 183 min |
 | D | 3ade920 | 1,650 s | 1,641 s | 195 min |
+| E | 0494d7c | 1,763 s | 1,754 s | 209 min |
+| F | 626ceb3 | 1,608 s | 1,587 s | 204 min |
 
 Run A had the bias_start deck in one piece (one ngspice a corner, 15 to 21 minutes), the
 inl bench at 27 periods a point and supply at 26. Run B had inl stopping each point
@@ -35,7 +37,13 @@ and signoff/ifc_core.toml at the lowest priority. A scratch study of the 1 ms ra
 beside run B's last bias_start corner, so that corner and the faults read long. Run C
 added the 1 ms ramp with an idle input and convert windows of 6 cycles. Run D changed
 only documents, test headers and the CI script's comments against run C, and shows how
-much a whole run varies from one clone to the next.
+much a whole run varies from one clone to the next. Run E added bias_start's case
+tripped_2u as a fourth group of its own (ref_2u and tripped_2u, about 100 s beside the
+other groups); its tail was the planted fault's three supply runs, 170 to 195 s after
+every row had run, on three of the eight cores. Run F ran the supply bench's three
+supplies as three processes at once, which took the fault's reruns to 70 to 78 s. The
+user time moved by 12 to 14 minutes between runs C, D and E with almost the same work,
+so a run's CPU minutes vary by about 7 % on this machine.
 
 ## Run B, per bench and corner
 
@@ -99,14 +107,51 @@ much a whole run varies from one clone to the next.
 | fault startup_never_released (supply) | slow | 1377 | 1531 | 2.6 |
 | fault startup_never_released (supply) | tt | 1377 | 1538 | 2.7 |
 
+## Run F, per bench and corner
+
+A supply or bias_start run is three or four ngspice processes at once, so its minutes
+are the longest process's. signoff/ifc_core.toml (DRC 587 s, the core bench at nice 19)
+ended last, 12 s after the converter's configuration.
+
+| bench | corner | start (s) | end (s) | minutes |
+|---|---|---|---|---|
+| inl | fast | 0 | 807 | 13.4 |
+| inl | fast_vdd_1.0 | 0 | 783 | 13.1 |
+| inl | slow | 0 | 848 | 14.1 |
+| inl | slow_vdd_1.0 | 0 | 847 | 14.1 |
+| inl | tt | 0 | 813 | 13.6 |
+| inl | tt_vdd_1.0 | 0 | 809 | 13.5 |
+| supply | slow | 0 | 112 | 1.9 |
+| supply | tt | 0 | 125 | 2.1 |
+| supply | fast | 112 | 222 | 1.8 |
+| mismatch | slow, 40 samples | 125 | 871 | 26.1 |
+| startup | tt | 843 | 1289 | 7.4 |
+| startup | slow | 844 | 1319 | 7.9 |
+| startup | fast | 847 | 1280 | 7.2 |
+| convert | tt | 849 | 1272 | 7.0 |
+| convert | slow | 856 | 1173 | 5.3 |
+| convert | fast | 866 | 1342 | 7.9 |
+| power | tt | 849 | 1030 | 3.0 |
+| bias_start | tt | 871 | 1317 | 7.4 |
+| bias_start | slow | 1030 | 1390 | 6.0 |
+| bias_start | fast | 1173 | 1506 | 5.5 |
+| bias_loop | tt | 1272 | 1274 | 0.0 |
+| bias_loop | slow | 1274 | 1276 | 0.0 |
+| bias_loop | fast | 1276 | 1278 | 0.0 |
+| fault startup_never_released (supply) | fast | 1508 | 1586 | 1.3 |
+| fault startup_never_released (supply) | slow | 1508 | 1578 | 1.2 |
+| fault startup_never_released (supply) | tt | 1508 | 1580 | 1.2 |
+
 ## What set the changes
 
 - inl is a third of the CPU time. Each point must average at least 20 periods after two
   start-up edges. Stopping each later point 25.5 predicted periods after EN, and the
   first at 26 periods of 120 ns, took 27 to 42 periods a point down to 25 to 39.
 - The faults start only when every row has run, and the fault reruns the supply bench at
-  three corners. The supply bench at 14 periods of 1.3 us (at least 8 averaged) takes
-  about 3 minutes; with its start-up fault the slow corner still averages 9 periods.
+  three corners. The supply bench at 14 periods of 1.3 us (at least 8 averaged) took
+  about 3 minutes in one process. With its three supplies at once it took 1.8 to 2.1
+  minutes beside the inl runs and 1.2 to 1.3 minutes as the fault's reruns (run F);
+  with its start-up fault the slow corner still averages 9 periods.
 - The mismatch bench's 40 samples share one nominal run, which the first sample
   simulates.
 - bias_start came last and ran 15 to 21 minutes a corner. Its three groups run at once
