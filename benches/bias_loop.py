@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
@@ -43,11 +42,7 @@ def main():
                        header, "cells.spice", BODY % {"gate": loopgain.GATE},
                        with_stdcells=False)
 
-    with open(os.path.join(work, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=600, check=False)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed (exit {done.returncode}); see {work}/run.log")
+    cmddeck.run_at_once({"the loop deck": work}, 600)
     log = cmddeck.read_log(work)
     op = [line.split() for line in log if line.startswith("loop_op ")]
     if len(op) != 1 or len(op[0]) != 2:
@@ -67,6 +62,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as err:
+    except (RuntimeError, OSError, KeyError, ValueError) as err:
         print(f"bias_loop: {err}", file=sys.stderr)
         sys.exit(1)

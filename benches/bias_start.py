@@ -17,16 +17,6 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TIMEOUT_S = 40 * 60
 
 
-def body_of_deck():
-    """The deck without its title line and its own includes, which the runs replace."""
-    with open(DECK) as handle:
-        lines = handle.read().splitlines()[1:]
-    body = [line for line in lines if not line.lower().startswith(".include")]
-    if sum(line.strip() == LOOP for line in body) != 1:
-        raise RuntimeError(f"{DECK}: no single '{LOOP}' line")
-    return body
-
-
 def write_group(folder, name, cases, header, netlist, body):
     work = os.path.join(folder, name)
     body = [f"foreach k {cases}" if line.strip() == LOOP else line for line in body]
@@ -51,7 +41,7 @@ def figures_of(work, expected):
 
 def main():
     folder, netlist, header = cmddeck.signoff_inputs()
-    body = body_of_deck()
+    body = cmddeck.deck_body(DECK, [LOOP])
     works = {name: write_group(folder, name, cases, header, netlist, body)
              for name, (cases, _) in GROUPS.items()}
     cmddeck.run_at_once(works, TIMEOUT_S)

@@ -2,7 +2,6 @@ import fcntl
 import hashlib
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
@@ -29,11 +28,8 @@ def write_deck(folder, name, header, netlist):
 def run(folder, name, header, netlist):
     deck = write_deck(folder, name, header, netlist)
     work = os.path.dirname(deck)
-    with open(os.path.join(work, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=1800, check=False)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed on the {name} deck (exit {done.returncode}); see {work}/run.log")
+    cmddeck.run_at_once({f"the {name} deck": work}, 1800)
+    cmddeck.read_log(work)
     ((_, max_step, data),) = ifcmeas.read_points(os.path.join(work, "run.log"), "mismatch_point", 1)
     try:
         return ifcmeas.clock_frequency(os.path.join(work, data), max_step, min_periods=MIN_PERIODS)
@@ -93,6 +89,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, OSError, KeyError, ifcmeas.MeasureError, subprocess.TimeoutExpired) as err:
+    except (RuntimeError, OSError, KeyError, ifcmeas.MeasureError) as err:
         print(f"mismatch: {err}", file=sys.stderr)
         sys.exit(1)

@@ -13,17 +13,6 @@ MIN_PERIODS = 8     # 14 periods of 1.3 us run: about 16 averaged at tt, 12 at s
 TIMEOUT_S = 20 * 60
 
 
-def body_of_deck():
-    """The deck without its title line and its own includes, which the runs replace."""
-    with open(DECK) as handle:
-        lines = handle.read().splitlines()[1:]
-    body = [line for line in lines if not line.lower().startswith(".include")]
-    for line in (FIRST, LOOP):
-        if sum(entry.strip() == line for entry in body) != 1:
-            raise RuntimeError(f"{DECK}: no single '{line}' line")
-    return body
-
-
 def point_body(body, k):
     """The body with its supply loop narrowed to point k."""
     narrowed = {FIRST: f"let k = {k}", LOOP: f"while k < {k + 1}"}
@@ -46,7 +35,7 @@ def figures(works):
 
 def main():
     folder, netlist, header = cmddeck.signoff_inputs()
-    body = body_of_deck()
+    body = cmddeck.deck_body(DECK, [FIRST, LOOP])
     works = {}
     for k in range(POINTS):
         work = os.path.join(folder, f"point{k}")

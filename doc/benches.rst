@@ -264,7 +264,8 @@ of 1.3 us, about 19 whole periods at tt, 15 at slow and 24 at fast.
 The bench command (benches/supply.py) runs the deck once for each supply, the three
 runs at once as three ngspice processes of one thread, each with the deck's supply loop
 narrowed to its point (the deck must hold exactly one ``let k = 0`` and one ``while k <
-3`` line). It fails when a run fails, prints an error line or times out (20 minutes).
+3`` line). It fails when a run fails, prints an error line, says that its transient
+stopped short ("timestep too small", "simulation(s) aborted") or times out (20 minutes).
 It then averages at least 8 whole periods at each supply, after the first two edges. A
 ring whose start-up fault makes it 25 % slower still gives 9. In one process the three
 points took about three times as long, and the planted fault's reruns of this bench
@@ -507,7 +508,8 @@ front of its body, and its case loop narrowed to the group. The deck must hold e
 one ``foreach k 1 2 3 4 5 6 7 8 9`` line. Each group may run for 40 minutes. The figures
 that the runs print (``name = value``) are printed again, group by group, each start-up
 case after its ``case NAME`` line. The command exits non-zero when an ngspice run fails,
-stops with an error or times out, or a case is missing.
+stops with an error, says that a transient stopped short or times out, or a case is
+missing.
 
 Mismatch
 --------
@@ -549,8 +551,9 @@ run.
    * - dev_pct
      - \|f - f_nominal\| / f_nominal x 100
 
-The command exits non-zero when ngspice fails, a file is missing, or the nominal ring
-gives no frequency.
+The command exits non-zero when ngspice fails, reports an error, says that a transient
+stopped short or runs over 30 minutes, a file is missing, or the nominal ring gives no
+frequency.
 
 Loop gain of the reference (bias_loop)
 --------------------------------------
@@ -591,8 +594,8 @@ The break (benches/lib/loopgain.py) rewrites one subcircuit of the netlist.
      - the largest \|loop gain\| over the sweep
 
 The command exits non-zero when ngspice fails, reports an error or runs over 10
-minutes, the reference has not started, or a file is missing. The reference counts as not started when VDD - PL is
-0.3 V or less, because below that it sits in its zero-current state.
+minutes, the reference has not started, or a file is missing. The reference counts as
+not started when VDD - PL is 0.3 V or less, because below that it sits in its zero-current state.
 
 Stage
 -----

@@ -8,6 +8,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import cmddeck  # noqa: E402
 import ifcmeas  # noqa: E402
 from ifcmeas import MeasureError  # noqa: E402
 
@@ -342,9 +343,28 @@ def test_supply_point_with_an_ngspice_error_fails(tmp_path):
         supply.figures(works)
 
 
+def test_supply_point_whose_transient_stopped_short_fails(tmp_path):
+    import supply
+    works = fake_supply_runs(tmp_path, {1.08: 0.99, 1.2: 1.0, 1.32: 1.02})
+    with open(os.path.join(works[2], "run.log"), "a") as handle:
+        handle.write('doAnalyses: TRAN:  Timestep too small; time = 7.78e-05, timestep = 1.2e-20: '
+                     'trouble with node "iin"\ntran simulation(s) aborted\n')
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        supply.figures(works)
+
+
+def test_deck_body_without_its_single_line_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include a.spice\nlet k = 0\nlet k = 0\n")
+    with pytest.raises(RuntimeError, match="no single 'let k = 0' line"):
+        cmddeck.deck_body(str(deck), ["let k = 0"])
+    deck.write_text("title\n.include a.spice\nlet k = 0\n")
+    assert cmddeck.deck_body(str(deck), ["let k = 0"]) == ["let k = 0"]
+
+
 def test_supply_deck_narrows_to_one_point():
     import supply
-    body = supply.body_of_deck()
+    body = cmddeck.deck_body(supply.DECK, [supply.FIRST, supply.LOOP])
     narrowed = supply.point_body(body, 2)
     assert "let k = 2" in narrowed and "while k < 3" in narrowed
     assert not any(line.lower().startswith(".include") for line in narrowed)

@@ -5,6 +5,7 @@ ROOT = os.getcwd()
 LEVELS = ["spice/goolic.spice"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+ABORTED = ("simulation(s) aborted", "timestep too small")   # a transient that stopped short
 
 
 def signoff_inputs():
@@ -12,6 +13,18 @@ def signoff_inputs():
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_NETLIST"], header
+
+
+def deck_body(path, single_lines):
+    """The deck at path without its title line and its own includes, which the runs replace;
+    each of single_lines, which the runs rewrite, must stand in it exactly once."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()[1:]
+    body = [line for line in lines if not line.lower().startswith(".include")]
+    for single in single_lines:
+        if sum(line.strip() == single for line in body) != 1:
+            raise RuntimeError(f"{path}: no single '{single}' line")
+    return body
 
 
 def stdcells():
@@ -39,10 +52,12 @@ def write_deck(work, title, header, netlist, body, with_stdcells=True):
 
 
 def read_log(work):
-    """The lines of work/run.log; a line of ngspice that starts with 'error' is a failure."""
+    """The lines of work/run.log; a line of ngspice that starts with 'error', or that says a
+    transient stopped short, is a failure."""
     with open(os.path.join(work, "run.log")) as handle:
         log = handle.read().splitlines()
-    errors = [line for line in log if line.lower().startswith("error")]
+    errors = [line for line in log if line.lower().startswith("error")
+              or any(text in line.lower() for text in ABORTED)]
     if errors:
         raise RuntimeError(f"ngspice: {errors[0]}; see {work}/run.log")
     return log
