@@ -28,15 +28,31 @@ cwire clk 0 50f
 .control
 save v(clk) v(vdd)
 let tmax = 140f * 2m / 2u
-* 27 periods at 6 MHz, which is below the slowest corner
-let tstop = 50n + 27 / 6e6
-tran $&tmax $&tstop 0 $&tmax
+* The run stops 11.3 periods after the second CLK rise, the period being the ring's own
+* from its first two rises; 27 periods at 6 MHz, below the slowest corner, only end a
+* ring that stalls.
+let tlimit = 50n + 27 / 6e6
+stop when v(clk) > 0.6
+tran $&tmax $&tlimit 0 $&tmax
+let t1 = time[length(time) - 1]
+set rise1 = "$&t1"
+delete all
+stop when v(clk) < 0.3
+resume
+delete all
+stop when v(clk) > 0.6
+resume
+let t2 = time[length(time) - 1]
+delete all
+let tend = t2 + 11.3 * (t2 - $rise1)
+stop when time > $&tend
+resume
 
-* mean over CLK rises 5 to 25
+* mean over CLK rises 3 to 13
 let vh = 0.5 * v(vdd)[0]
-meas tran t_first when v(clk)=$&vh rise=5
-meas tran t_last when v(clk)=$&vh rise=25
-let f_mhz = 20 / (t_last - t_first) / 1e6
+meas tran t_first when v(clk)=$&vh rise=3
+meas tran t_last when v(clk)=$&vh rise=13
+let f_mhz = 10 / (t_last - t_first) / 1e6
 print f_mhz
 .endc
 .end

@@ -39,34 +39,36 @@ let cur[5] = 928.3n
 let cur[6] = 2u
 
 * SWEEP, HIGHEST CURRENT FIRST
-* Each later point stops 25.5 predicted periods after EN. The prediction is scaled by 0.98
-* to err long, because f/I rises towards low currents (at most 0.6 % the other way seen).
+* Each point stops 21.3 periods after its second CLK rise, the period being the ring's own
+* from its first two rises, which leaves at least 20 whole periods after those two. The
+* transient's own stop, 40 periods of the slow corner (2.4e-13 / I), only ends a ring that
+* stalls. CLK swings rail to rail, so 0.3 and 0.6 V mark its edges at every supply.
 let k = 6
-set fev = 0
-set cprev = 0
 while k >= 0
   let c = cur[k]
   alterparam iin = $&c
   reset
   let tmax = 140f * 3m / c
-  let fe = $fev
-  if fe > 0
-    let tstop = 51n + 25 / (0.98 * fe * c / $cprev)
-  else
-    let tstop = 50n + 26 * 2.4e-13 / c
-  end
-  tran $&tmax $&tstop 0 $&tmax
+  let tlimit = 50n + 40 * 2.4e-13 / c
+  stop when v(clk) > 0.6
+  tran $&tmax $&tlimit 0 $&tmax
+  let t1 = time[length(time) - 1]
+  set rise1 = "$&t1"
+  delete all
+  stop when v(clk) < 0.3
+  resume
+  delete all
+  stop when v(clk) > 0.6
+  resume
+  let t2 = time[length(time) - 1]
+  delete all
+  let tend = t2 + 21.3 * (t2 - $rise1)
+  stop when time > $&tend
+  resume
+  delete all
   set kk = $&k
   wrdata inl_{$kk}.dat v(clk)
   echo "inl_point $kk $&c $&tmax inl_{$kk}.dat"
-
-  * frequency of this point, for the next one's prediction
-  let vh = vecmax(v(clk)) / 2
-  meas tran ta when v(clk)=$&vh rise=3
-  meas tran tb when v(clk)=$&vh rise=13
-  let fe = 10 / (tb - ta)
-  set fev = "$&fe"
-  set cprev = "$&c"
   destroy all
   let k = k - 1
 end

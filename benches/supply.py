@@ -9,7 +9,7 @@ DECK = os.path.join(cmddeck.ROOT, "benches", "supply.sp")
 POINTS = 3          # 1.08, 1.20 and 1.32 V, one ngspice run each, all at once
 FIRST, LOOP = "let k = 0", "while k < 3"
 NOMINAL_VDD = 1.20
-MIN_PERIODS = 8     # 14 periods of 1.3 us run: about 16 averaged at tt, 12 at slow, 21 at fast
+MIN_PERIODS = 8     # whole periods after the first two rises
 TIMEOUT_S = 20 * 60
 
 

@@ -35,16 +35,33 @@ let sup[0] = 1.08
 let sup[1] = 1.20
 let sup[2] = 1.32
 
-* 14 periods of 1.3 us after EN at each supply
+* Each supply stops 9.3 periods after its second CLK rise, the period being the ring's own
+* from its first two rises, which leaves 8 whole periods after those two; 20 periods of
+* 1.3 us, the slow corner's, only end a ring that stalls.
 * benches/supply.py runs each supply apart, the loop narrowed to it
 let tmax = 140f * 3m / 200n
-let tstop = 50n + 14 * 2.6e-13 / 200n
+let tlimit = 50n + 20 * 2.6e-13 / 200n
 let k = 0
 while k < 3
   let s = sup[k]
   alterparam vsup = $&s
   reset
-  tran $&tmax $&tstop 0 $&tmax
+  stop when v(clk) > 0.6
+  tran $&tmax $&tlimit 0 $&tmax
+  let t1 = time[length(time) - 1]
+  set rise1 = "$&t1"
+  delete all
+  stop when v(clk) < 0.3
+  resume
+  delete all
+  stop when v(clk) > 0.6
+  resume
+  let t2 = time[length(time) - 1]
+  delete all
+  let tend = t2 + 9.3 * (t2 - $rise1)
+  stop when time > $&tend
+  resume
+  delete all
   set kk = $&k
   wrdata supply_{$kk}.dat v(clk)
   echo "supply_point $kk $&s $&tmax supply_{$kk}.dat"
