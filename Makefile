@@ -84,9 +84,73 @@ convert: rtl
 sim: rtl
 	signoff sim signoff/goolic.toml $(BENCH) --corner $(CORNER)
 
+# The counter's bench around the model and its reset test, as signoff runs them.
+.PHONY: counter-bench counter-reset
+
+counter-bench:
+	tclsh benches/counter_bench.tcl
+
+counter-reset:
+	tclsh benches/counter_reset.tcl
+
+# The counter through the stock flow into build/flow, timed at the slow and fast corners.
+# The target shares its name with the folder flow/, so it must stay phony.
+.PHONY: flow
+
+flow:
+	tclsh flow/counter_flow.tcl
+
+# The model's mismatch terms from the slow corner's 40 transistor samples, and the model's
+# INL and gain spread over 200 draws of them at tt (its defaults) and at slow (refitted).
+.PHONY: mismatch-sigma model-mismatch
+
+mismatch-sigma: layout
+	signoff sim signoff/goolic.toml mismatch --corner slow -j 3 --out build/mismatch
+	python3 model/mismatch_sigma.py build/mismatch
+
+model-mismatch: layout
+	tclsh model/model_mismatch.tcl "" build/model/tt
+	signoff sim signoff/goolic.toml model --corner slow --out build/model/sim_slow
+	tclsh model/model_mismatch.tcl build/model/sim_slow/spec/model/slow/command.log build/model/slow
+
 # The crossings of the specification's ranges, outside CI; doc/crossings.rst keeps the result.
 crossings: rtl layout
 	signoff run signoff/crossings/goolic_crossings.toml
+
+# Datasheet measurements outside CI, two runs at a time; the notes in doc/notes/ keep
+# the figures (gain_drift.md, offset_zero_input.md).
+.PHONY: drift offset plots
+
+drift: layout
+	signoff sim signoff/goolic.toml drift --corner tt,slow,fast --at temp=0,70 -j 2 --out build/drift
+
+offset: layout
+	signoff sim signoff/goolic.toml offset --corner tt --at vdd=1.08,1.2,1.32 -j 2 --out build/offset/tt
+	signoff sim signoff/goolic.toml offset --corner slow,fast -j 2 --out build/offset/corners
+
+# The datasheet's plots. PLOT_RUN is a whole signoff run's folder, for the inl bench's
+# runs at the three corners; the start-up waveform has a run of its own.
+PLOT_RUN    ?= build/signoff/goolic
+PLOT_PYTHON := build/venv/bin/python
+WAVE_RUN    := build/plots/startup_wave
+WAVE_DATA   := $(WAVE_RUN)/spec/startup_wave/tt/startup_wave.dat
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/python -m pip install -q --disable-pip-version-check matplotlib==3.11.2
+
+# The run's commit is noted before it starts, for the plot's footnote, because the
+# checkout can move on before the plot is drawn.
+$(WAVE_DATA): benches/startup_wave.sp $(GDS) $(wildcard spice/*.spice)
+	commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	signoff sim signoff/goolic.toml startup_wave --corner tt --out $(WAVE_RUN) && \
+	echo "$$commit" > $(WAVE_RUN)/commit
+	@[ -f $@ ] || { echo "startup_wave left no $@" >&2; exit 1; }
+
+plots: $(PLOT_PYTHON) $(WAVE_DATA)
+	$(PLOT_PYTHON) doc/plots/frequency.py $(PLOT_RUN) doc/frequency.png
+	$(PLOT_PYTHON) doc/plots/inl.py $(PLOT_RUN) doc/inl.png
+	$(PLOT_PYTHON) doc/plots/startup.py $(WAVE_RUN) doc/startup.png
 
 rules:
 	$(PYTHON) layout/own_rules.py $(GDS) $(TOPCELL)

@@ -44,6 +44,18 @@ bench is a Python script that writes its own decks, runs ngspice and prints its 
      - mismatch_body.sp, mismatch.py
      - R3
      - one fixed-seed sample against its corner's nominal
+   * - model
+     - model.sp, model.py, model_freq.sv, lib/modelfit.py
+     - R6
+     - characterisation, the fit, and the model against the transistors
+   * - counter_bench, counter_reset
+     - counter_bench.tcl, counter_reset.tcl, tb/
+     - R7
+     - the counter around the model in Icarus, and its reset test
+   * - counter_flow
+     - flow/counter_flow.tcl, flow/counter_sta.tcl
+     - R7
+     - the counter through the stock OpenROAD flow, timed at slow and fast
    * - bias_loop
      - bias_loop.py, lib/loopgain.py
      - stability
@@ -92,8 +104,15 @@ bound", doc/notes/timestep_study.md). The startup and core benches use k = 2. 0 
 bounded as 20 nA. Because the bound scales with 1/I, every current costs
 about the same number of time points a period.
 
-Stop times are sized from 2.6e-13 s A a period (130 ns at 2 uA), which covers the slow
-corner's 2.4e-13 s A at 2 uA.
+The inl, supply, mismatch, model and core benches stop a set number of the ring's own
+periods after its second CLK rise. The deck halts the transient at the first rise, the
+next fall and the second rise (``stop when v(clk) > 0.6``, ``resume``), takes the period
+from the first two rises, and halts again with ``stop when time > T_END``, a few tenths
+of a period after the last rise it needs. CLK swings rail to rail, so 0.3 and 0.6 V
+mark its edges at every supply. The transient's own stop time only ends a ring that
+stalls, and is sized generously from 2.6e-13 s A a period (130 ns at 2 uA), which covers
+the slow corner's 2.4e-13 s A at 2 uA. Stop times predicted from 2.6e-13 s A ran the fast
+corner for up to 1.6 times the periods it needed.
 
 The benches run with reltol=1e-4, method=gear and chgtol=1e-16. Without the tighter
 charge tolerance the whole circuit's transient stopped now and then with "timestep too
@@ -226,15 +245,9 @@ The inl bench runs the whole converter at seven log-spaced currents: 20, 43.09, 
 50 ns, and CLK is written for the post script with an ``inl_point INDEX CURRENT MAX_STEP
 FILE`` line in the log.
 
-We run the points from 2 uA down, so that each stop time can be predicted.
-
-- The first point runs 26 periods of 120 ns (about 25 periods at slow, 31 at tt and 39
-  at fast). The post script needs about 22.4 of them.
-- Each later point stops 25.5 of its predicted periods after EN. The prediction is the
-  last point's frequency (10 periods from its 3rd CLK rise), scaled by the current and by
-  0.98. f/I rises towards low currents, by 0.1 to 4.8 % from one point to the next in the
-  whole run of 2026-12-26, except two steps of 0.12 and 0.55 % the other way (fast at
-  1.0 V), and the factor makes the prediction err long.
+Each point stops 21.3 of its own periods after its second CLK rise (Time step, above),
+which leaves at least 20 whole periods after the first two rises. The points run from
+2 uA down.
 
 The post script (benches/lib/post_inl.py) reads the points and their waveforms in the
 run folder ($SIGNOFF_DIR). It averages at least 20 whole periods after the first two
@@ -258,16 +271,16 @@ The supply bench runs the whole converter at 200 nA on 1.08, 1.20 and 1.32 V, at
 corner's process and temperature, so it sweeps the specification's whole supply range
 itself. EN follows the swept supply, and the CLK load's buffer sits on it too. At each
 supply the input settles parked, EN rises at 50 ns, and CLK is written with a
-``supply_point INDEX VDD MAX_STEP FILE`` line in the log. The transient runs 14 periods
-of 1.3 us, about 19 whole periods at tt, 15 at slow and 24 at fast.
+``supply_point INDEX VDD MAX_STEP FILE`` line in the log. Each supply stops 9.3 of its
+own periods after its second CLK rise, which leaves 8 whole periods after the first two.
 
 The bench command (benches/supply.py) runs the deck once for each supply, the three
 runs at once as three ngspice processes of one thread, each with the deck's supply loop
 narrowed to its point (the deck must hold exactly one ``let k = 0`` and one ``while k <
 3`` line). It fails when a run fails, prints an error line, says that its transient
 stopped short ("timestep too small", "simulation(s) aborted") or times out (20 minutes).
-It then averages at least 8 whole periods at each supply, after the first two edges. A
-ring whose start-up fault makes it 25 % slower still gives 9. In one process the three
+It then averages at least 8 whole periods at each supply, after the first two edges. In
+one process the three
 points took about three times as long, and the planted fault's reruns of this bench
 are the last minutes of a whole run.
 
@@ -521,9 +534,15 @@ the header holds the kit's \*_mismatch sections and the seed. The nominal is the
 header with "_mismatch" taken out of the section names, and the same netlist.
 
 Both decks are benches/mismatch_body.sp behind the corner's models, the cells and the
-levels above them. In the body, 200 nA settles parked, EN rises at 50 ns, and CLK is
-written for 8 nominal periods (at 2.6e-13 s A), enough for at least 5 whole periods
-after the first two edges. Each ngspice run may take 30 minutes.
+levels above them. In the body, 200 nA settles parked, EN rises at 50 ns, and the run
+stops 6.3 of the ring's own periods after its second CLK rise, which leaves 5 whole
+periods after the first two. CLK, the three ramps and the three sense nodes X1 to X3 are
+written. Each ngspice run may take 30 minutes.
+
+A sample also prints each stage's trip level and each ramp's slope (``stage_figures`` in
+benches/lib/modelfit.py, as the model bench measures them). Stage k's sense NMOS watches
+ramp k - 1 (stage 1 watches ramp 3). model/mismatch_sigma.py turns the 40 samples of a
+run into the model's mismatch terms (The model, below).
 
 The nominal deck is the same for every sample of a corner except for its seed line and
 its comment, which the nominal sections do not read. We therefore simulate it once a
@@ -550,10 +569,77 @@ run.
      - the sample's frequency
    * - dev_pct
      - \|f - f_nominal\| / f_nominal x 100
+   * - trip_mv_<k>
+     - RAMP(k-1)'s level when X<k> falls through mid-swing, stage k's threshold and overshoot
+   * - slope_v_us_<k>
+     - RAMP<k>'s slope between 45 and 85 % of its trip level, I (copy k) / C
 
 The command exits non-zero when ngspice fails, reports an error, says that a transient
 stopped short or runs over 30 minutes, a file is missing, or the nominal ring gives no
 frequency.
+
+The model (model)
+-----------------
+
+The model bench characterises the transistors at the corner, fits the model's terms and
+compares the model in Icarus with the transistors at five currents (row R6,
+model_agreement). signoff runs benches/model.py once for each corner, from the project's
+root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+
+The command writes benches/model.sp once for each current, the deck's ``let c = 2u`` line
+set to it, and runs the eleven decks at once, each an ngspice process of one thread.
+
+- Six fit currents, 14, 35.6, 112 and 356 nA, 1.12 and 2.5 uA, lie between and just
+  outside the compared ones.
+- Five compared currents, 20, 63.2, 200 and 632 nA and 2 uA, are log-spaced over the
+  range.
+
+At each current the input settles parked and EN rises at 50 ns. The run stops 5.4 of the
+ring's own periods after its second CLK rise, which leaves 4 whole periods after the
+first two. CLK, RAMP1, X2 (the stage that RAMP1 trips) and IIN are written.
+
+From each fit run (benches/lib/modelfit.py, ``stage_figures``) the command takes the
+frequency, the trip level (RAMP1 when X2 falls through mid-swing, averaged over the
+periods) and RAMP1's slope between 45 and 85 % of the trip level. It then fits
+(``characterise``):
+
+- the offset current I_off, from the slopes, which are (I + I_off) / C at every current;
+- the threshold V_T and the overshoot's coefficient k, from the trip levels, which are
+  V_T + k sqrt((I + I_off) / 1 uA);
+- C and the net loop delay t_d - R_comp C, from the periods, by least squares in relative
+  error with the measured threshold.
+
+The model's terms are then C_VT = C V_T, Q_OVERSHOOT = C k, T_DELAY = t_d - R_comp C
+and I_OFFSET = I_off. The command compiles model/goolic_model.sv with
+benches/model_freq.sv, the terms given as ``-P`` overrides, and runs it at each compared
+current (``+iin=``). The harness skips two CLK rises after EN and averages 20 periods.
+
+.. list-table:: Printed figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - c_vt_fc, q_overshoot_fc, t_delay_ns, i_offset_na
+     - the model's fitted terms
+   * - c_ff, c_slope_ff
+     - the ramp's capacitance from the periods and from the slopes
+   * - v_t_mv, overshoot_mv_1u
+     - the sense threshold and the overshoot at 1 uA
+   * - fit_err_pct
+     - the model's largest frequency error at the fit currents
+   * - i_r_sense_na
+     - current in the sensing path's 500 Mohm at 20 nA, from IIN's level
+   * - i_na_<k>, f_transistors_mhz_<k>, f_model_mhz_<k>
+     - each compared current and both frequencies there
+   * - err_pct
+     - largest \|f_model - f_transistors\| / f_transistors x 100 at the compared currents
+
+The command exits non-zero when a run fails, prints an error line, says that its
+transient stopped short or runs over 25 minutes, when a waveform cannot be measured or a
+fit is singular or unphysical (a capacitance, threshold or offset that stops the clock),
+and when Icarus fails. Fitting all four terms to the periods alone followed a planted
+circuit fault, so each term is measured where it arises (notes "Model: a free fit of the
+period followed a broken circuit", doc/notes/model_free_fit_follows_fault.md).
 
 Loop gain of the reference (bias_loop)
 --------------------------------------
@@ -744,9 +830,10 @@ Core as drawn (core)
 
 The core bench (row core_full_scale, in signoff/ifc_core.toml) simulates the extracted
 core (ifc_core, from the layout) with the reference and the output buffer as schematics.
-The input settles parked and EN rises at 50 ns. The transient runs 27 periods at 6 MHz,
-below the slowest corner's frequency. f_mhz is the mean over the 20 whole CLK periods
-from the 5th to the 25th rising edge.
+The input settles parked and EN rises at 50 ns. The run stops 11.3 of the ring's own
+periods after its second CLK rise; 27 periods at 6 MHz, below the slowest corner's
+frequency, only end a ring that stalls. f_mhz is the mean over the 10 whole CLK periods
+from the 3rd to the 13th rising edge.
 
 Time-step study (timestep)
 --------------------------
@@ -765,6 +852,82 @@ default). CLK is loaded as in the convert bench, without the counter, and EN ris
 - Each run prints its step bound (max_step_ns), its stop time (stop_us), f_hz, and its
   cost with its accepted and rejected time points. A run that stops ("timestep too
   small") prints no frequency.
+
+Counter bench (counter_bench)
+-----------------------------
+
+The counter bench (row counter_bench, R7) is tb/goolic_counter_tb.sv in Icarus. The
+model clocks rtl/goolic_counter.sv at its product window, 96 cycles of 32.768 kHz, and
+EN drives both. Every check compares the code that the counter reads with f x window,
+where f comes from the model's own CLK edges inside that window, so the bench does not
+depend on the model's terms. Every change of input is made in the gap after a read.
+
+.. list-table:: Cases
+   :header-rows: 1
+
+   * - case
+     - expected
+   * - 20, 63.2, 200 and 632 nA and 2 uA
+     - code within one count of f x window, VALID high
+   * - input reversed to -2 uA (dead clock)
+     - 0, VALID high
+   * - clock stopped mid-window and restarted two windows later
+     - the edges made less the two that the window synchroniser holds, then 0, then right
+   * - EN low mid-window, in the window's first cycle, over the window's start, in the gap
+       before the sample that is read
+     - VALID low, and the next window right
+   * - EN low in the gap only, or after the sample and before the read
+     - VALID high and the code right
+   * - over-range, about 75,000 counts due (two windows)
+     - 65535, never a wrapped code, and 2 uA right afterwards
+   * - 0 A, a converter clock of about 7 kHz, slower than the bench clock (three windows)
+     - code error reported; over one count it is a listed miss, not a failure
+
+benches/counter_bench.tcl compiles the bench with iverilog into SIGNOFF_DIR (build/tb
+outside signoff), runs vvp under a time-out and prints ``failures = N`` and
+``listed_misses = M``. It exits non-zero when iverilog or vvp fails or times out, or a
+summary line is missing or unparsed. The bench stops itself after 60 windows of
+simulated time. At 0 A the counter reads 17 where 20.5 are due, in each of the three
+windows (listed misses): the counter needs its clock faster than the bench clock.
+
+Reset test (counter_reset)
+--------------------------
+
+The reset test (row counter_reset) is tb/goolic_counter_reset_tb.sv in Icarus: two
+counters on one reset, one clocked by the model at 200 nA and one by a model whose input
+is reversed, so that its clock never runs. Every output bit (count and valid) is sampled
+at both clk_ref edges and on every output change for three windows after each of three
+resets: at power-up, for 1 us mid-window while running, and held over a window's start.
+benches/counter_reset.tcl prints ``unknown_outputs = N``, the output bits seen X or Z
+after a reset, each counted once for each counter. The test stops with an error when the
+running clock made no edge or the dead one made any.
+
+Counter flow (counter_flow)
+---------------------------
+
+flow/counter_flow.tcl takes rtl/goolic_counter.sv through the kit's stock OpenROAD flow
+(ORFS at $FLOW_HOME, platform ihp-sg13g2, flow/config.mk and flow/constraint.sdc) into
+SIGNOFF_DIR/flow (build/flow outside signoff), on two cores. It then times the routed
+design (6_final.odb and 6_final.spef) in OpenROAD one corner at a time, the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, with flow/counter_sta.tcl, and runs
+the platform's KLayout DRC deck on the final GDS without its density rules, which only a
+filled chip can meet.
+
+- clk_cco is 50 MHz and clk_ref has its own period, 30,517.6 ns. The crossings between
+  them and the asynchronous inputs (rst_n, en) are bounded by 20 ns of data path with
+  set_max_delay -ignore_clock_latency and have no hold check. Clock groups would leave
+  the Gray count's bit skew untimed.
+- The timing that is judged carries a 5 % derate (set_timing_derate -early 0.95 -late
+  1.05), with 0.2 ns of setup and 0.05 ns of hold uncertainty.
+- The flow repairs both corners (CORNERS = slow fast, with the kit's own Liberty files,
+  which are newer than the platform's copies) with 0.1 ns of hold margin.
+
+It prints ``worst_slack_ns`` (the worst setup or hold slack over both corners, rows
+counter_slack) and ``violations`` (row counter_violations: route DRC, antenna nets and
+pins, placement, the flow's final slew, capacitance, fanout, setup and hold checks at
+each corner, and the layout DRC), each part on a line of its own. It exits non-zero when
+the flow fails or a report it needs is missing or unparsed. The flow's ``make lvs`` fails
+as installed and is not run.
 
 Measurement code
 ----------------

@@ -68,9 +68,10 @@ first cut; its table follows.
      - Gray-coded gated counter read by the bench-clock domain at a fixed time after
        the window closes, then cleared asynchronously before the next window; nothing
        is handed back.
-     - counter smoke test in Icarus (dead clock, clock stopping mid-window, EN low
-       mid-window, over-range clock); the self-checking counter bench and reset test
-       are not built yet (pending).
+     - counter_bench (tb/goolic_counter_tb.sv, the model clocking the counter at its
+       product window): dead clock, clock stopping mid-window and restarting two windows
+       later, EN low at four places, over-range clock, 0 A; counter_reset (no X or Z
+       after reset, clock running and dead); the Icarus smoke test in `make test`.
    * - DR-6
      - tt, 2 uA: each falling X kicks the shared PL; PL recovers slower than a trip, so
        V_T depends on the current (+0.3-0.7% FS of INL). A bench that feeds PL from an
@@ -93,8 +94,9 @@ first cut; its table follows.
      - minor (main function)
      - the convert bench runs at least three windows, whose phases drift against the
        ring, and prints code_err for each.
-     - conversion row at every corner; the planted logic fault is not built yet
-       (pending).
+     - conversion row at every corner; counter_bench; [[fault]] counter_saturation_lost
+       (the saturation dropped, so an over-range window wraps), caught by
+       counter_bench.
    * - DR-9
      - tt: a beta multiplier carries its current in two branches plus start-up,
        about 2.2 uA, not the 1.5 uA budgeted.
@@ -296,5 +298,9 @@ planted faults, and the notes named below hold the details.
      - [[fault]] startup_never_released (signoff/goolic.toml): XMS2's gate on VSS in
        ifc_bias; supply_shift fails at every corner (21.5 % at slow in a scratch run).
        [[fault]] no_substrate_ties (signoff/ifc_core.toml): the rows drawn without
-       their tie rows; `make rules` prints "own rules: FAIL (LU.b". Both caught in the
-       whole run.
+       their tie rows; `make rules` prints "own rules: FAIL (LU.b". [[fault]]
+       stage_load_on_input (signoff/goolic.toml): the core's PL pin wired to IIN in
+       spice/goolic.spice, so each stage's load copies the input and V_T grows as
+       log I, which the model's V_T + k sqrt(I) cannot follow; model_agreement reads
+       7.3 % at tt in a scratch run (doc/notes/model_free_fit_follows_fault.md).
+       Each caught in the whole run.
