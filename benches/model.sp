@@ -31,7 +31,7 @@ save v(clk) v(iin) v(xdut.xcore.ramp1) v(xdut.xcore.x2)
 * benches/model.py sets the current of each run on this line
 let c = 2u
 
-* The run stops 5.4 periods after the second CLK rise, which leaves 4 whole periods after
+* The run stops 4.4 periods after the second CLK rise, which leaves 3 whole periods after
 * the first two rises, the period being the ring's own from those rises. The transient's
 * own stop, 12 periods of the slow corner (2.6e-13 / I), only ends a ring that stalls.
 alterparam iin = $&c
@@ -50,7 +50,7 @@ stop when v(clk) > 0.6
 resume
 let t2 = time[length(time) - 1]
 delete all
-let tend = t2 + 5.4 * (t2 - $rise1)
+let tend = t2 + 4.4 * (t2 - $rise1)
 stop when time > $&tend
 resume
 * RAMP1 and X2, the stage that RAMP1 trips, for the threshold and the ramp's slope

@@ -1,10 +1,10 @@
 // Frequency of the converter model at the current given by +iin=AMPERES.
 `timescale 1ns / 1fs
 module model_freq #(
-    parameter real C_VT = 66.7,
-    parameter real Q_OVERSHOOT = 0.0,
-    parameter real T_DELAY = 0.0,
-    parameter real I_OFFSET = 0.0
+    parameter real C_VT = 65.44,
+    parameter real Q_OVERSHOOT = 2.266,
+    parameter real T_DELAY = -1.091,
+    parameter real I_OFFSET = 1.958
 );
 
   localparam int PERIODS = 20;

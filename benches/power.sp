@@ -31,9 +31,25 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(en) i(vdd) i(vmeas)
 let tmax = 140f * 3m / 2u
-* 27 periods after EN
-let tstop = 1u + 27 * 2.6e-13 / 2u
-tran $&tmax $&tstop 0 $&tmax
+* The run stops 23.3 periods after the second CLK rise, the period being the ring's own
+* from its first two rises, which leaves 20 whole periods after the first four; 40 periods of
+* 130 ns after EN only end a ring that stalls.
+let tlimit = 1u + 40 * 2.6e-13 / 2u
+stop when v(clk) > 0.6
+tran $&tmax $&tlimit 0 $&tmax
+let t1 = time[length(time) - 1]
+set rise1 = "$&t1"
+delete all
+stop when v(clk) < 0.3
+resume
+delete all
+stop when v(clk) > 0.6
+resume
+let t2 = time[length(time) - 1]
+delete all
+let tend = t2 + 23.3 * (t2 - $rise1)
+stop when time > $&tend
+resume
 wrdata power.dat v(clk) v(en) i(vdd) i(vmeas)
 echo "power_point 0 2e-6 $&tmax power.dat"
 .endc

@@ -72,6 +72,10 @@ bench is a Python script that writes its own decks, runs ngspice and prints its 
      - core.sp
      - core_full_scale
      - frequency at 2 uA with the core as drawn
+   * - drift, offset, startup_wave
+     - drift.sp, offset.sp, startup_wave.sp, lib/post_drift.py, lib/post_offset.py
+     - none
+     - the datasheet's gain drift, offset at 0 A and start-up waveform
    * - timestep
      - timestep.sp
      - none
@@ -104,7 +108,7 @@ bound", doc/notes/timestep_study.md). The startup and core benches use k = 2. 0 
 bounded as 20 nA. Because the bound scales with 1/I, every current costs
 about the same number of time points a period.
 
-The inl, supply, mismatch, model and core benches stop a set number of the ring's own
+The inl, supply, mismatch, model, power and core benches stop a set number of the ring's own
 periods after its second CLK rise. The deck halts the transient at the first rise, the
 next fall and the second rise (``stop when v(clk) > 0.6``, ``resume``), takes the period
 from the first two rises, and halts again with ``stop when time > T_END``, a few tenths
@@ -298,7 +302,8 @@ Power
 -----
 
 The power bench runs the whole converter at 2 uA on the corner's supply. The input
-settles parked, and EN rises at 1 us. The transient then runs 27 periods at 2.6e-13 s A.
+settles parked, and EN rises at 1 us. The run stops 23.3 of the ring's own periods after
+its second CLK rise, which leaves 20 whole periods after the first four.
 The sensing path's current is measured through vmeas, where it leaves the IP, and
 power.dat holds time, v(clk), v(en), i(vdd) and i(vmeas).
 
@@ -587,15 +592,15 @@ model_agreement). signoff runs benches/model.py once for each corner, from the p
 root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 
 The command writes benches/model.sp once for each current, the deck's ``let c = 2u`` line
-set to it, and runs the eleven decks at once, each an ngspice process of one thread.
+set to it, and runs the ten decks at once, each an ngspice process of one thread.
 
-- Six fit currents, 14, 35.6, 112 and 356 nA, 1.12 and 2.5 uA, lie between and just
-  outside the compared ones.
+- Five fit currents, 14, 112 and 356 nA, 1.12 and 2.5 uA, lie between and just outside
+  the compared ones. A sixth at 35.6 nA moved no corner's figure by more than 0.06 %.
 - Five compared currents, 20, 63.2, 200 and 632 nA and 2 uA, are log-spaced over the
   range.
 
-At each current the input settles parked and EN rises at 50 ns. The run stops 5.4 of the
-ring's own periods after its second CLK rise, which leaves 4 whole periods after the
+At each current the input settles parked and EN rises at 50 ns. The run stops 4.4 of the
+ring's own periods after its second CLK rise, which leaves 3 whole periods after the
 first two. CLK, RAMP1, X2 (the stage that RAMP1 trips) and IIN are written.
 
 From each fit run (benches/lib/modelfit.py, ``stage_figures``) the command takes the
@@ -928,6 +933,25 @@ pins, placement, the flow's final slew, capacitance, fanout, setup and hold chec
 each corner, and the layout DRC), each part on a line of its own. It exits non-zero when
 the flow fails or a report it needs is missing or unparsed. The flow's ``make lvs`` fails
 as installed and is not run.
+
+Datasheet benches (drift, offset, startup_wave)
+-----------------------------------------------
+
+These benches have no row, so a whole run leaves them out; `make drift`, `make offset`
+and `make plots` run them, and doc/notes/ keeps their results.
+
+- drift (benches/drift.sp, post_drift.py) runs 20 nA and 2 uA, each settled parked, for
+  24 periods of 2.6e-13 s A after EN, and prints both frequencies (at least 20 whole
+  periods after the first two rises) and the end-point gain. `make drift` runs it at 0
+  and 70 C at each corner (doc/notes/gain_drift.md).
+- offset (benches/offset.sp, post_offset.py) runs 0 A and 20 nA. At 0 A the ring runs on
+  what the 500 Mohm feeds, so the deck sizes the stop time from v(IIN) / 500 Mohm at the
+  parked operating point (16 periods) and bounds the step as at 20 nA. It prints both
+  frequencies, the offset current 20 nA x f(0) / (f(20 nA) - f(0)) and f x window at 0 A,
+  with the window read from the RTL (doc/notes/offset_zero_input.md).
+- startup_wave (benches/startup_wave.sp) writes EN, CLK and the three ramps at 20 nA, tt,
+  for three periods after EN, for doc/plots/startup.py, and prints the first rise's time
+  after EN and the period.
 
 Measurement code
 ----------------

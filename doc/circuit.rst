@@ -76,7 +76,7 @@ I_L from one PL unit through a local turnaround into a short PMOS diode PF, and 
 
 - Four of the five units hang behind a PMOS switch gated by Y. When X falls and Y rises,
   I_L drops to 2.5 uA, which takes X down faster and holds the decision. The release
-  threshold lies about 56 mV below the trip threshold (noise bench, tt), so noise on IN
+  threshold lies about 83 mV below the trip threshold (noise bench, tt), so noise on IN
   near V_T can't make a second edge.
 - X must be fast, because the ramp keeps rising while X falls. The ramp overshoots V_T
   by about sqrt(2 Q_X S / g_m), with Q_X the charge that leaves X before the inverter
@@ -169,3 +169,39 @@ Scratch-deck figures (53 fF load, 1 ns input edges, 10 MHz):
      - 0.24 ns
 
 With EN low OUT stays below 4 uV and the buffer draws 0.5 nA at tt and 13 nA at ff, 70 C.
+
+Counter
+-------
+
+rtl/goolic_counter.sv has two clock domains, and nothing is handed back from the
+converter's.
+
+- In the bench-clock domain (clk_ref, 32.768 kHz) a sequencer makes a window of
+  WINDOW_CYCLES cycles (96 in the product, 2.93 ms) and then a gap of 8. Four cycles after
+  the window closes it reads the count through two-flop synchronisers and converts it from
+  Gray to binary into count. One cycle later it clears the converter's domain, and the
+  next window opens at the end of the gap. Every control is a flop decoded from the next
+  phase, so none can glitch into the other domain.
+- In the converter's domain (clk_cco, the converter's CLK) the window passes a two-flop
+  synchroniser and gates a 16-bit counter whose register is Gray-coded, so a read that
+  meets a late edge is off by at most one count. The counter saturates at 65535 and never
+  wraps. Its clear is asserted asynchronously and released through two flops on clk_cco.
+
+The code is the number of clk_cco rises inside the window, whose two ends are moved by the
+same two-flop delay, so it is f(clk_cco) x WINDOW_CYCLES / f(clk_ref) within one count.
+This holds while clk_cco runs faster than clk_ref: the converter's domain has then
+stopped before the read and left its clear before the next window. A clock that never
+runs leaves 0. A clock that stops mid-window leaves the edges that it made, less the two
+that the window synchroniser took at the window's start and would have given back at its
+close. The clear after every read means that no code is read twice. The read, the clear
+and the gap are fixed in cycles after the window closes, so a bench's shorter window
+keeps the same timing.
+
+valid is high from the read of a window whose whole span, from its first cycle to the
+sample that is read, had EN high, until the next read. EN low for any time sets a flag
+asynchronously, and only the clk_ref edge that opens a window, with EN high, clears it.
+The flag passes the same two-flop delay as the count, so it covers the same span.
+
+rst_n resets both domains asynchronously, and each domain's release is synchronised to
+its own clock. After reset every output is 0, also with clk_cco never running, and the
+sequencer begins with a clear, so the first window starts from a cleared counter.

@@ -137,11 +137,12 @@ first cut; its table follows.
      - serious (main function)
      - regeneration in every stage: Y high switches off part of I_L, for at least
        5 mV of hysteresis at the sense gate, checked against a .noise estimate.
-     - noise bench (no row, tt, 2026-12-25, the present stage): hysteresis 55.8 mV at
-       the sense gate against 0.42 mV rms of noise referred to it at the trip point. The
-       first cut's stage gave 50-66 mV against 0.50-0.54 mV at the three corners
-       (scratch runs of the same deck); the present stage was not run at slow and fast. An estimate from .noise at one bias
-       point; no noise-driven transient is run.
+     - noise bench (no row, tt, 2026-12-26, commit 01c23d2): hysteresis 82.6 mV at the
+       sense gate against 0.355 mV rms of noise referred to it at the trip point (a run
+       on 2026-12-25 gave 55.8 mV against 0.42 mV). The first cut's stage gave 50-66 mV
+       against 0.50-0.54 mV at the three corners (scratch runs of the same deck); the
+       present stage was not run at slow and fast. An estimate from .noise at one bias
+       point; no noise-driven transient is run (doc/notes/noise_estimate.md).
    * - SR-3
      - R1 asks for the extracted core, but the rows are judged on schematics; a drawn
        core with more capacitance on X could miss 2% while every row passes.

@@ -1,10 +1,10 @@
 // INL and gain spread of the converter model over many fixed-seed mismatch draws.
 `timescale 1ns / 1fs
 module model_mismatch #(
-    parameter real C_VT = 65.43,
-    parameter real Q_OVERSHOOT = 2.253,
-    parameter real T_DELAY = -1.084,
-    parameter real I_OFFSET = 1.971,
+    parameter real C_VT = 65.44,
+    parameter real Q_OVERSHOOT = 2.266,
+    parameter real T_DELAY = -1.091,
+    parameter real I_OFFSET = 1.958,
     parameter real SIGMA_VT = 0.0,
     parameter real SIGMA_COPY = 0.0,
     parameter int  DRAWS = 200,

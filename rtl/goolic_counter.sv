@@ -1,40 +1,5 @@
 `timescale 1ns / 1ps
-// goolic_counter: gated 16-bit counter that turns the converter's clock into a code.
-//
-// Two clock domains.
-//  - Bench-clock domain (clk_ref, 32.768 kHz in the product): a sequencer makes a
-//    window of WINDOW_CYCLES clk_ref cycles, then a gap of GAP_CYCLES cycles. In the
-//    gap, READ_AT cycles after the window closes, it reads the count through two-flop
-//    synchronisers, converts it from Gray to binary into `count`, and one cycle later
-//    clears the clk_cco domain. The next window opens at the end of the gap.
-//  - Converter-clock domain (clk_cco, the converter's CLK): the window, through a
-//    two-flop synchroniser, gates a 16-bit counter whose register is Gray-coded, so a
-//    read that meets a late edge is off by at most one count. The counter saturates
-//    at 65535 and never wraps. Its clear is asserted asynchronously and released
-//    through a two-flop synchroniser on clk_cco.
-//  Nothing is handed back from the clk_cco domain: a clock that never runs leaves 0,
-//  a clock that stops mid-window leaves the edges that it made (less the two that the
-//  window synchroniser takes at the window's start and would have given back at its
-//  close), and the clear that follows every read means no code is ever read twice.
-//
-// Count: the number of clk_cco rising edges inside the window (its two ends moved by
-// the same two-flop delay), i.e. f(clk_cco) x WINDOW_CYCLES / f(clk_ref) within one
-// count, as long as clk_cco runs faster than clk_ref (so the clk_cco domain has
-// stopped before the read and has left its clear before the next window). The read,
-// the clear and the gap are fixed in cycles after the window closes, so a shorter
-// window (a bench's override of WINDOW_CYCLES) keeps the same timing.
-//
-// valid: high from the read of a window whose whole span, from its first cycle to the
-// sample that is read, had EN high, until the next read; low otherwise, and low after
-// reset until the first such read. EN low at any time (a pulse of any length) sets a
-// flag asynchronously; only the clk_ref edge that opens a window, with EN high then,
-// clears it. The flag passes through the same two-flop delay as the count, so the
-// flag that is read covers the same span as the count that is read.
-//
-// rst_n: asynchronous active-low reset of both domains; each domain's release is
-// synchronised to its own clock. After reset every output is 0 (never X or Z), also
-// with clk_cco never toggling, and the sequencer begins with a clear, so the first
-// window starts from a cleared counter.
+// Windowed 16-bit counter that turns the converter's clock into a code.
 module goolic_counter #(
     parameter int unsigned WINDOW_CYCLES = 96  // the product's window; benches may shorten it
 ) (
