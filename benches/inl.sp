@@ -39,8 +39,8 @@ let cur[5] = 928.3n
 let cur[6] = 2u
 
 * SWEEP, HIGHEST CURRENT FIRST
-* Each point stops 21.3 periods after its second CLK rise, the period being the ring's own
-* from its first two rises, which leaves at least 20 whole periods after those two. The
+* Each point stops 17.3 periods after its second CLK rise, the period being the ring's own
+* from its first two rises, which leaves at least 16 whole periods after those two. The
 * transient's own stop, 40 periods of the slow corner (2.4e-13 / I), only ends a ring that
 * stalls. CLK swings rail to rail, so 0.3 and 0.6 V mark its edges at every supply.
 let k = 6
@@ -62,7 +62,7 @@ while k >= 0
   resume
   let t2 = time[length(time) - 1]
   delete all
-  let tend = t2 + 21.3 * (t2 - $rise1)
+  let tend = t2 + 17.3 * (t2 - $rise1)
   stop when time > $&tend
   resume
   delete all

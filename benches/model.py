@@ -15,10 +15,10 @@ MODEL = os.path.join(ROOT, "model", "goolic_model.sv")
 HARNESS = os.path.join(ROOT, "benches", "model_freq.sv")
 
 # The five compared currents are log-spaced over the range; the fit's lie between them and
-# just outside its ends. A sixth fit current at 35.6 nA moved no corner's figure by more
-# than 0.06 %.
+# just outside its ends. A fifth fit current at 356 nA moved no corner's figure by more
+# than 0.11 %.
 COMPARED = ifcmeas.log_points(20e-9, 2e-6, 5)
-FITTED = [14e-9, 112e-9, 356e-9, 1.12e-6, 2.5e-6]
+FITTED = [14e-9, 112e-9, 1.12e-6, 2.5e-6]
 MIN_PERIODS = 3
 R_SENSE = 500e6      # the sensing path's resistor, as the deck has it
 TIMEOUT_S = 25 * 60

@@ -249,12 +249,15 @@ The inl bench runs the whole converter at seven log-spaced currents: 20, 43.09, 
 50 ns, and CLK is written for the post script with an ``inl_point INDEX CURRENT MAX_STEP
 FILE`` line in the log.
 
-Each point stops 21.3 of its own periods after its second CLK rise (Time step, above),
-which leaves at least 20 whole periods after the first two rises. The points run from
+Each point stops 17.3 of its own periods after its second CLK rise (Time step, above),
+which leaves at least 16 whole periods after the first two rises. 16 periods moved no
+point's frequency by more than 0.022 % against 20 at any corner or at 1.0 V, and the INL
+by at most 0.0016 %FS (notes "INL bench: periods averaged",
+doc/notes/inl_periods_study.md). The points run from
 2 uA down.
 
 The post script (benches/lib/post_inl.py) reads the points and their waveforms in the
-run folder ($SIGNOFF_DIR). It averages at least 20 whole periods after the first two
+run folder ($SIGNOFF_DIR). It averages at least 16 whole periods after the first two
 edges at each current and fits the end points. It exits non-zero when a point is
 missing or cannot be measured.
 
@@ -592,10 +595,12 @@ model_agreement). signoff runs benches/model.py once for each corner, from the p
 root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 
 The command writes benches/model.sp once for each current, the deck's ``let c = 2u`` line
-set to it, and runs the ten decks at once, each an ngspice process of one thread.
+set to it, and runs the nine decks at once, each an ngspice process of one thread.
 
-- Five fit currents, 14, 112 and 356 nA, 1.12 and 2.5 uA, lie between and just outside
-  the compared ones. A sixth at 35.6 nA moved no corner's figure by more than 0.06 %.
+- Four fit currents, 14 and 112 nA, 1.12 and 2.5 uA, lie between and just outside the
+  compared ones. With 356 nA as a fifth, the whole run of 4af181c gave 0.47 / 0.53 /
+  0.94 % (tt / slow / fast); its waveforms fitted without that point give 0.58 / 0.60 /
+  0.91 %.
 - Five compared currents, 20, 63.2, 200 and 632 nA and 2 uA, are log-spaced over the
   range.
 

@@ -135,7 +135,7 @@ def test_characterise_does_not_follow_a_threshold_that_grows_as_log_current():
 
 
 @pytest.mark.parametrize("points", [
-    [ring_point(i) for i in CURRENTS[:4]],
+    [ring_point(i) for i in CURRENTS[:3]],
     [ring_point(i) for i in CURRENTS[:5]] + [ring_point(CURRENTS[0])],
     [ring_point(i) for i in CURRENTS[:5]] + [(2.5e-6, float("nan"), 0.36, 1e7)],
     [ring_point(i) for i in CURRENTS[:5]] + [(2.5e-6, 1e7, 0.0, 1e7)],

@@ -10,7 +10,7 @@ from ifcmeas import MeasureError, crossings
 # the trip, the offset from the ramp's slope against the input, and the capacitance and
 # net loop delay from the periods.
 NAMES = ("c_vt_fc", "q_overshoot_fc", "t_delay_ns", "i_offset_na")
-MIN_POINTS = 5
+MIN_POINTS = 4      # two terms from each of three fits, and points to spare
 SLOPE_LEVELS = (0.45, 0.85)    # of the trip level: the ramp's straight part, clear of its start
 
 
@@ -88,7 +88,7 @@ def _least_squares(rows, targets):
 
 def characterise(points):
     """The model's parameters from (current A, frequency Hz, trip level V, ramp slope V/s) at
-    five or more currents, with the figures they come from."""
+    four or more currents, with the figures they come from."""
     if len(points) < MIN_POINTS:
         raise MeasureError(f"{len(points)} points, fewer than {MIN_POINTS}")
     for point in points:

@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ifcmeas  # noqa: E402
 
 POINTS = 7          # the bench's seven log-spaced currents, 20 nA to 2 uA
-MIN_PERIODS = 20    # whole periods averaged at each current
+MIN_PERIODS = 16    # whole periods averaged at each current
 
 
 def main():
