@@ -160,7 +160,8 @@ first cut; its table follows.
        only at a window's start with EN high, and that flag keeps VALID low for the
        window's result.
      - counter smoke test in Icarus: EN low for 50 ns mid-window and over a window's
-       start (valid low), EN low in the gap only (valid high).
+       start (valid low), EN low in the gap only (valid high); counter_bench, with the
+       model parked and restarted by EN at five places in and around a window.
 
 Review of the landed first cut (RV)
 -----------------------------------
@@ -259,13 +260,14 @@ planted faults, and the notes named below hold the details.
        the bench clock, and `make convert IIN=0` printed fs_mhz = 0 for a ring too slow
        to measure in its run.
      - minor (main function)
-     - the README gives what 0 A reads in the product's window (the 500 Mohm feeds about
-       1.9 nA, the ring runs at 9.74 kHz, the counter reads 25 or 26); the smoke test
-       adds a converter clock slower than the bench clock; `make convert IIN=0` says
-       that no whole period fell in its run and prints no frequency.
-     - Icarus smoke test in `make test` (code error at 9.74 kHz printed as a listed
-       miss); tests/test_convert_at.py; the 0 A run of benches/timestep.sp on the
-       extracted core (doc/notes/timestep_study.md).
+     - the README and the datasheet give what 0 A reads in the product's window (the
+       500 Mohm feeds about 1.9 nA, the ring runs at 9.66 kHz at tt, f x window is 28.3
+       counts); the smoke test and the counter bench add a converter clock slower than
+       the bench clock; `make convert IIN=0` says that no whole period fell in its run
+       and prints no frequency.
+     - offset bench at 0 A at three supplies and corners (`make offset`,
+       doc/notes/offset_zero_input.md); counter_bench's 0 A case (the model at 0 A, code
+       error listed); Icarus smoke test in `make test`; tests/test_convert_at.py.
    * - RV-8
      - parked, the IP still draws most of its running current.
      - minor (battery use)

@@ -43,28 +43,29 @@ the blocks and their sizes, doc/benches.rst the benches.
 | `layout/ifc_core.py` | the drawn core, from the kit's KLayout PCells |
 | `layout/own_rules.py` | the project's own LU.b and wide-metal spacing checks |
 | `rtl/goolic_counter.sv` | window of WINDOW_CYCLES (default 96) bench-clock cycles, two-flop synchronisers, 16-bit Gray-coded saturating counter, EN-qualified VALID |
+| `model/goolic_model.sv` | timed real-number model of the converter; `model/model_mismatch.sv` and `.tcl` its INL and gain spread over mismatch draws, `model/mismatch_sigma.py` its mismatch terms from the transistors' samples |
+| `tb/` | the counter's self-checking testbench around the model, its reset test, and the Icarus smoke test |
+| `flow/` | the counter through the kit's stock OpenROAD flow (config.mk, constraint.sdc, counter_flow.tcl) |
 | `benches/` | ngspice decks and command benches (doc/benches.rst), `benches/lib/` the measurement code |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | own tests, `tests/cases/` their inputs, `tests/faults/` the planted faults |
-| `doc/` | circuit, benches, design review, crossings, design notes (`doc/notes/`) |
+| `doc/` | datasheet, circuit, benches, design review, crossings, design notes (`doc/notes/`), plots and their scripts (`doc/plots/`) |
 
 ## Results
 
 Every figure in the first table is from one whole `.ci/run` on a clean clone of commit
-626ceb3 on 2026-12-26 (1,608 s on 8 cores). The earlier whole runs of 36f71d0 (before
-bias_start's sixth case) and 0494d7c (before the supply bench ran its three supplies at
-once) gave the same figures. The core (mirror, stages, park logic) is
+91618b9 on 2026-12-26 (1,641 s on 8 cores). The core (mirror, stages, park logic) is
 simulated as extracted from its layout with wiring capacitance; the reference and the
-output buffer are schematics. signoff/goolic.toml ended SIGNOFF OPEN, with every
-transistor row met and only the model and counter rows open; signoff/ifc_core.toml
-ended SIGNOFF PASS.
+output buffer are schematics. signoff/goolic.toml and signoff/ifc_core.toml both ended
+SIGNOFF PASS: every row is met and signoff/pending holds only the second range, a part of
+later work that no row judges. doc/datasheet.rst gathers the figures with their sources.
 
 | row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) | bench |
 |---|---|---|---|---|---|
-| R1 INL, end-point fit, 20 nA to 2 uA | <= 2 %FS | 0.10 % | 0.14 % | 0.22 % | inl |
-| S1 INL stretch | <= 0.5 %FS | 0.10 % | 0.14 % | 0.22 % | inl |
-| S2 INL at 1.0 V | <= 2 %FS | 0.14 % | 0.16 % | 0.17 % | inl at vdd = 1.0 |
-| R2 frequency at 200 nA over 1.08 to 1.32 V | <= 3 % | 0.23 % | 0.17 % | 0.68 % | supply |
+| R1 INL, end-point fit, 20 nA to 2 uA | <= 2 %FS | 0.11 % | 0.14 % | 0.22 % | inl |
+| S1 INL stretch | <= 0.5 %FS | 0.11 % | 0.14 % | 0.22 % | inl |
+| S2 INL at 1.0 V | <= 2 %FS | 0.15 % | 0.16 % | 0.17 % | inl at vdd = 1.0 |
+| R2 frequency at 200 nA over 1.08 to 1.32 V | <= 3 % | 0.23 % | 0.17 % | 0.67 % | supply |
 | R3 mismatch, 40 fixed seeds, 200 nA | within 10 %, all oscillate | | worst 2.53 %, all 40 oscillate | | mismatch |
 | R4 first period after enable, 20 nA | <= 1.5 periods | 0.345-1.361 | 0.346-1.356 | 0.335-1.349 | startup (29 cases) |
 | R5 supply current at 2 uA | <= 30 uA | 25.6 uA (parked 19.9 uA) | | | power |
@@ -74,8 +75,11 @@ ended SIGNOFF PASS.
 | start-up of the reference and the ring | started | all started | all started | all started | bias_start (6 cases) |
 | largest loop gain of the reference | <= -6 dB | -10.70 dB | -10.88 dB | -10.54 dB | bias_loop |
 | core alone, frequency at 2 uA (ifc_core.toml) | 7 to 14 MHz | 10.00 MHz | 8.06 MHz | 12.64 MHz | core |
-| R6 model against transistors | <= 2 % | not built yet | | | model |
-| R7 counter bench, reset test, slack | pass | not built yet (an Icarus smoke test passes in `make test`) | | | counter_* |
+| R6 model against transistors, five currents | <= 2 % | 0.58 % | 0.60 % | 0.91 % | model |
+| R7 counter bench, failed checks | 0 | 0 (3 listed misses at 0 A) | | | counter_bench |
+| R7 outputs X or Z after reset | 0 | 0 | | | counter_reset |
+| R7 worst slack at 50 MHz, slow and fast, 5 % derate, routed | > 0 ns | 0.121 ns (hold at fast; setup 16.38 ns at slow) | | | counter_flow |
+| R7 routing and DRC violations of the routed counter | 0 | 0 | | | counter_flow |
 
 The startup bench's lowest ratios (0.345, 0.346 and 0.335 at tt, slow and fast) come
 from a 2 ns EN-low pulse at T/6. CLK shows a runt edge when EN returns while Y2 is still
@@ -91,15 +95,17 @@ the park memory's clear has).
 
 | target | tt | slow | fast | met |
 |---|---|---|---|---|
-| INL <= 1 %FS at every corner | 0.10 x | 0.14 x | 0.22 x | yes |
-| stretch INL <= 0.5 %FS | 0.10 x | 0.14 x | 0.22 x | yes |
+| INL <= 1 %FS at every corner | 0.11 x | 0.14 x | 0.22 x | yes |
+| stretch INL <= 0.5 %FS | 0.11 x | 0.14 x | 0.22 x | yes |
 | stage trip overshoot <= 15 mV at 2 uA | 12.5 x | 11.5 x | 14.0 x | yes |
 | residual loop delay <= 0.4 ns at 2 uA | 1.35 x | 2.19 x | 0.97 x | no, by choice (below) |
-| supply shift <= 1.5 % | 0.23 x | 0.17 x | 0.68 x | yes |
+| supply shift <= 1.5 % | 0.23 x | 0.17 x | 0.67 x | yes |
 | mismatch, worst of 40 <= 5 % | | 2.53 x | | yes |
 | start-up <= 1.35 periods in every case | 1.361 x | 1.356 x | 1.349 x | no (long park, below) |
 | supply current <= 24 uA at tt | 25.6 x | | | no (below) |
 | largest loop gain of the reference <= -10 dB | -10.70 x | -10.88 x | -10.54 x | yes |
+| model against transistors <= 1 % | 0.58 | 0.60 | 0.91 | yes |
+| counter slack >= 5 ns at 50 MHz | | setup 16.38, hold 0.36 ns | setup 18.38, hold 0.12 ns | setup yes, hold no (below) |
 
 - Residual delay. R_comp is sized for the least INL, not for a zero residual: the trip
   overshoot's delay falls as 1/sqrt(I), so a resistor that cancels all of it at full
@@ -113,6 +119,12 @@ the park memory's clear has).
   clear (doc/notes/startup_short_park_ramp1.md) added about 30 ns, 0.003 T at 20 nA, and
   the drawn core's wiring most of the rest. No attempt beyond that was made, and the
   row's limit (1.5) holds at every corner and crossing.
+- Model agreement. The model's error lies within 1 % at every corner, largest at fast,
+  where the ramp's slope per unit of input current moves by about 1 % between the fit
+  currents (the model bench's fit runs), which the model's form does not carry.
+- Counter slack. Setup meets 5 ns by far at both corners. Hold is the worst slack, 0.12
+  ns at fast against the flow's hold margin of 0.1 ns; a 5 ns hold margin would put about
+  5 ns of delay cells on every register-to-register path and buys nothing at 50 MHz.
 - Stretch INL. Three recorded attempts (doc/notes/inl_stretch_attempts.md) brought the
   first cut's 0.80 / 0.60 / 1.05 % to the figures above.
 
@@ -126,8 +138,8 @@ overcompensates them; that is most of the schematic's INL.
 
 | figure | tt schematic | tt x | slow schematic | slow x | fast schematic | fast x |
 |---|---|---|---|---|---|---|
-| INL, %FS | 1.51 | 0.10 | stopped (1) | 0.14 | 1.48 | 0.22 |
-| supply shift, % | 0.54 | 0.23 | 0.18 | 0.17 | 0.98 | 0.68 |
+| INL, %FS | 1.51 | 0.11 | stopped (1) | 0.14 | 1.48 | 0.22 |
+| supply shift, % | 0.54 | 0.23 | 0.18 | 0.17 | 0.98 | 0.67 |
 | start-up, worst of 29 | 1.341 | 1.361 | stopped (1) | 1.356 | 1.336 | 1.349 |
 | supply current at 2 uA, uA | 23.9 | 25.6 | 19.3 | | 31.9 | |
 | trip overshoot at 2 uA, mV | 7.8 | 12.5 | 7.8 | 11.5 | 8.6 | 14.0 |
@@ -136,6 +148,98 @@ overcompensates them; that is most of the schematic's INL.
 (1) The transient stopped with "timestep too small" on the schematic
 (doc/notes/schematic_slow_timestep_stops.md). The supply current row is judged at tt
 only; the slow and fast schematic figures come from the same bench at those corners.
+
+### The model
+
+model/goolic_model.sv is a timed, real-number SystemVerilog model of the converter. The
+input current is a real and EN and CLK are logic. Each stage integrates its copy of the
+input on C up to V_T plus the trip overshoot, and the net loop delay t_d - R_comp C is
+taken as charge that the ramp must gather, so one third of the period is
+
+    T/3 = (C_VT + Q_OVERSHOOT sqrt(I_e / 1 uA)) / I_e + T_DELAY,   I_e = I + I_OFFSET
+
+The ramps cross in the order 1, 3, 2, and CLK is high for the third after RAMP1's
+crossing, so the first CLK edge after EN comes a third of a period later, as in the
+transistors. EN low for any time parks the ring. Each stage draws its own threshold
+error (SIGMA_VT, the C V_T term) and each mirror unit, the diode and the three copies
+alike, its own current error (SIGMA_COPY) from the instance's SEED; SEED = 0 draws none.
+The parameters are plain `parameter real` values, and their defaults are the typical
+corner's terms and the slow corner's mismatch.
+
+The model bench (command, benches/model.py) characterises the transistors at the corner
+at four currents other than the five it compares: RAMP1's level when X2 trips gives V_T
+and the overshoot's coefficient, RAMP1's slope against the input gives the offset
+current, and the periods give C and the net delay. It then runs the model in Icarus at
+20, 63.2, 200 and 632 nA and 2 uA and compares it with the transistors there
+(doc/benches.rst, "The model"). A free fit of all four terms to the periods followed a
+planted circuit fault, which is why the terms are measured
+(doc/notes/model_free_fit_follows_fault.md).
+
+| corner | C_VT | Q_OVERSHOOT | T_DELAY | I_OFFSET | fit error | err_pct (R6) |
+|---|---|---|---|---|---|---|
+| tt | 65.57 fC | 2.27 fC | -1.15 ns | 1.99 nA | 0.65 % | 0.58 % |
+| slow | 81.04 fC | 2.50 fC | -1.08 ns | 1.56 nA | 0.60 % | 0.60 % |
+| fast | 51.31 fC | 2.23 fC | -0.95 ns | 1.27 nA | 0.75 % | 0.91 % |
+
+The mismatch terms come from the slow corner's 40 transistor samples, in which the
+mismatch bench also prints every stage's trip level and every ramp's slope.
+`make mismatch-sigma` reruns them and model/mismatch_sigma.py gives SIGMA_VT = 1.45 %
+(the trip level's sigma with the kit's cmim matching, 0.10 % for a 98 um2 capacitor) and
+SIGMA_COPY = 0.48 % (each mirror unit, from the differences between the three ramps'
+slopes, less the capacitors' share). `make model-mismatch` runs 200 draws of the model.
+The datasheet gives the results (doc/datasheet.rst).
+
+### The counter's benches and flow
+
+The counter bench (tb/goolic_counter_tb.sv, benches/counter_bench.tcl) lets the model
+clock rtl/goolic_counter.sv at its product window of 96 cycles of 32.768 kHz. It checks
+codes at five currents against f x window within one count, a dead clock, a clock that
+stops mid-window and restarts, EN low at five places in and around a window (VALID as
+the RTL defines it), an over-range clock that saturates and never wraps, and 0 A, a
+converter clock slower than the bench clock. At 0 A the counter is outside its
+one-count promise, and its code error is a listed miss (codes 27, 27, 27 against 29.67 counts of f x window). The reset test
+(tb/goolic_counter_reset_tb.sv) counts the output bits that are X or Z after three kinds
+of reset, with the converter clock running and dead.
+
+`make flow` runs flow/counter_flow.tcl, which takes the counter through the kit's stock
+OpenROAD flow (ORFS, platform ihp-sg13g2) with CORNERS = slow fast and the kit's own
+Liberty files, then times the routed design one corner at a time with a 5 % derate and
+counts every violation that the flow and the platform's DRC deck report
+(doc/benches.rst, "Counter flow"). The flow's `make lvs` fails as installed and is not
+used.
+
+| figure | value |
+|---|---|
+| worst setup slack, slow / fast | 16.38 / 18.38 ns |
+| worst hold slack, slow / fast | 0.358 / 0.121 ns |
+| worst_slack_ns (row counter_slack) | 0.121 ns |
+| violations (row counter_violations) | 0 |
+| cells, cell area | 434, 8,646 um2 |
+
+The design target of 5 ns of slack is met by setup, not by hold (Design targets, above).
+
+### Planted faults
+
+Each is a patch in tests/faults/ whose first lines say that it is a deliberate test
+bug, applied by signoff to a copy of the project.
+
+| fault | slip | caught by | in the whole run |
+|---|---|---|---|
+| counter_saturation_lost | the counter's saturation term dropped from its count enable (RTL) | counter_bench | spec:counter_bench: 2 (at most 0) at tt |
+| stage_load_on_input | the core's PL pin wired to IIN at the top level (goolic.spice), so the stages' loads copy the input | model_agreement | spec:model_agreement: 13.14 % (at most 2) at fast; 3 values from 8.378 to 13.14, 3 outside |
+| startup_never_released | the reference's start-up release XMS2 with its gate on VSS (ifc_bias, a schematic) | supply_shift | spec:supply_shift: 21.47 % (at most 3) at slow; 3 values from 19.18 to 21.47, 3 outside |
+| no_substrate_ties | the row blocks of the core drawn without their substrate-tie rows (layout script) | own LU.b check (make rules) | the command exited with 2 and printed 'own rules: FAIL (LU.b' |
+
+### Scripts
+
+The specification prefers Tcl. The command benches of the logic (benches/counter_*.tcl),
+the flow script (flow/) and the model's mismatch runner are Tcl, run by tclsh and
+OpenROAD. The analog benches' measurement code (benches/lib/, the command benches
+benches/*.py) is Python, as it was from the first bench: it reads ngspice's waveform
+files, fits lines and least squares with the standard library, and its tests run in
+pytest. The layout script and the own rule checks are Python because KLayout's scripting
+is Python or Ruby (below). The datasheet's plots (doc/plots/) are Python because they use
+matplotlib, which `make plots` installs into a venv under build/.
 
 ### The drawn core
 
@@ -187,6 +291,12 @@ Python 3:
     make rules                # own LU.b and wide-metal checks on the drawn core
     make sim BENCH=inl CORNER=tt   # one bench at one corner while designing
     make crossings            # the crossings configuration, outside CI
+    make counter-bench        # the counter around the model in Icarus; counter-reset, its reset test
+    make flow                 # the counter through the stock OpenROAD flow, timed at slow and fast
+    make mismatch-sigma       # the model's mismatch terms from 40 transistor samples at slow
+    make model-mismatch       # the model's INL and gain spread over 200 mismatch draws
+    make drift                # gain at 0 and 70 C at each corner; make offset, the offset at 0 A
+    make plots                # the datasheet's PNGs from a whole signoff run (PLOT_RUN=folder)
 
 `make convert` runs the convert bench (transistors, the counter RTL in ngspice's
 d_cosim) at the typical corner at the current given, and prints the clock frequency,
@@ -206,13 +316,13 @@ reads "missed" and only informs. Runs on the extracted core at tt (2026-12-26, c
 | 200 nA | 755.6 kHz | 1.021 MHz | 8, 8, 8 | 0.10, 0.10, 0.10 | 2,990 | 4.2 |
 | 2 uA | 7.506 MHz | 10.00 MHz | 8, 8, 8 | 0.00, 0.00, 0.00 | 29,302 | 3.8 |
 
-At 0 A the input is not dead. The sensing path's 500 Mohm still feeds the mirror's
-diode, whose gate sits near 0.97 V at tt, so about 1.9 nA flows and the ring runs at
-9.74 kHz (benches/timestep.sp at 0 A on the extracted core, tt, five periods in 0.9 ms).
-That is below the product's 32.768 kHz bench clock, which the counter assumes its clock
-exceeds. In the product's window f x window is 28.5 counts, and the counter reads 25 or
-26 (Icarus smoke test at 9.74 kHz, a listed miss of the smoke test). A code near 26, not
-0, therefore means no input. `make convert IIN=0` runs 6.4 us, in which the ring makes
+At 0 A the input is not dead. The sensing path's 500 Mohm sits across the mirror's
+diode, so about 1.9 nA flows at tt and the ring runs at 9.66 kHz (offset bench, `make
+offset`, extracted core, 2026-12-26; doc/notes/offset_zero_input.md). That is below the
+product's 32.768 kHz bench clock, which the counter assumes its clock exceeds. In the
+product's window f x window is 28.3 counts, and the counter reads a few counts fewer
+(the counter bench's 0 A case, a listed miss, codes 27, 27, 27 against 29.67 counts of f x window). A code of a few tens, not 0,
+therefore means no input. `make convert IIN=0` runs 6.4 us, in which the ring makes
 no whole period; it says so, prints the three window codes (0), and prints no frequency
 and no code error.
 

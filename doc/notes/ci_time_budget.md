@@ -28,6 +28,9 @@ the longest group's, and its CPU minutes about twice to three times that.
 | D | 3ade920 | 1,650 s | 1,641 s | 195 min |
 | E | 0494d7c | 1,763 s | 1,754 s | 209 min |
 | F | 626ceb3 | 1,608 s | 1,587 s | 204 min |
+| G | 36dc4a9 | 1,789 s | 1,780 s | 220 min |
+| H | 4af181c | 1,838 s | 1,829 s | 222 min |
+| I | 91618b9 | 1,641 s | 1,628 s | 196 min |
 
 Run A had the bias_start deck in one piece (one ngspice a corner, 15 to 21 minutes), the
 inl bench at 27 periods a point and supply at 26. Run B had inl stopping each point
@@ -44,6 +47,17 @@ every row had run, on three of the eight cores. Run F ran the supply bench's thr
 supplies as three processes at once, which took the fault's reruns to 70 to 78 s. The
 user time moved by 12 to 14 minutes between runs C, D and E with almost the same work,
 so a run's CPU minutes vary by about 7 % on this machine.
+
+Run G added the model bench (eleven transistor runs a corner at once), its planted
+fault (the model bench again at every corner), the counter's bench, reset test and flow
+and the logic fault, and made the inl, supply, mismatch and core benches stop a set
+number of the ring's own periods after its second rise (Time step, doc/benches.rst).
+Its tail was bias_start at fast, which could start only at 1,214 s, and the faults, 200
+s after every row had run, the supply fault's three corners two at a time. Run H cut the
+model bench to ten runs of three periods and the power bench by its own periods, and
+still took 1,838 s, 49 s more than G with 2 minutes more CPU time. Run I averages 16
+periods a point in the inl bench, from a recorded study (doc/notes/inl_periods_study.md),
+and fits the model at four currents.
 
 ## Run B, per bench and corner
 
@@ -142,6 +156,47 @@ ended last, 12 s after the converter's configuration.
 | fault startup_never_released (supply) | slow | 1508 | 1578 | 1.2 |
 | fault startup_never_released (supply) | tt | 1508 | 1580 | 1.2 |
 
+## Run I, per bench and corner
+
+| bench | corner | start (s) | end (s) | minutes |
+|---|---|---|---|---|
+| inl | fast | 0 | 556 | 9.3 |
+| inl | fast_vdd_1.0 | 0 | 549 | 9.2 |
+| inl | slow | 0 | 621 | 10.3 |
+| inl | slow_vdd_1.0 | 0 | 606 | 10.1 |
+| inl | tt | 0 | 594 | 9.9 |
+| inl | tt_vdd_1.0 | 0 | 594 | 9.9 |
+| supply | slow | 0 | 96 | 1.6 |
+| supply | tt | 0 | 87 | 1.4 |
+| supply | fast | 87 | 147 | 1.0 |
+| mismatch | slow, 40 samples | 96 | 671 | 23.6 |
+| startup | tt | 626 | 1138 | 8.5 |
+| startup | slow | 628 | 1178 | 9.2 |
+| startup | fast | 638 | 1144 | 8.4 |
+| power | tt | 647 | 857 | 3.5 |
+| model | tt | 649 | 746 | 1.6 |
+| model | slow | 658 | 759 | 1.7 |
+| model | fast | 662 | 757 | 1.6 |
+| convert | tt | 671 | 1149 | 8.0 |
+| convert | slow | 746 | 1106 | 6.0 |
+| convert | fast | 757 | 1251 | 8.2 |
+| bias_start | tt | 759 | 1243 | 8.1 |
+| bias_start | slow | 857 | 1264 | 6.8 |
+| bias_start | fast | 1106 | 1453 | 5.8 |
+| bias_loop | tt | 1138 | 1140 | 0.0 |
+| bias_loop | slow | 1140 | 1142 | 0.0 |
+| bias_loop | fast | 1142 | 1144 | 0.0 |
+| counter_bench | tt | 1144 | 1159 | 0.2 |
+| counter_reset | tt | 1144 | 1147 | 0.1 |
+| counter_flow | tt | 1147 | 1272 | 2.1 |
+| fault counter_saturation_lost (counter_bench) | tt | 1455 | 1491 | 0.6 |
+| fault stage_load_on_input (model) | slow | 1456 | 1546 | 1.5 |
+| fault stage_load_on_input (model) | tt | 1456 | 1540 | 1.4 |
+| fault stage_load_on_input (model) | fast | 1540 | 1584 | 0.7 |
+| fault startup_never_released (supply) | slow | 1456 | 1583 | 2.1 |
+| fault startup_never_released (supply) | tt | 1456 | 1584 | 2.1 |
+| fault startup_never_released (supply) | fast | 1583 | 1626 | 0.7 |
+
 ## What set the changes
 
 - inl is a third of the CPU time. Each point must average at least 20 periods after two
@@ -157,6 +212,13 @@ ended last, 12 s after the converter's configuration.
 - bias_start came last and ran 15 to 21 minutes a corner. Its three groups run at once
   now, and its 1 ms ramp, the longest case, no longer carries 20 nA through the ramp
   (about 400 CPU seconds at tt with it, 200 without, `signoff sim` of the case alone).
+- Since run G the benches that measure a frequency stop a set number of the ring's own
+  periods after its second rise, where stop times predicted from 2.6e-13 s A ran the
+  fast corner for up to 1.6 times the periods it needed. In run I the inl bench averages
+  16 periods, not 20, which a recorded study shows moves no frequency by more than
+  0.022 %.
+- The model bench runs its nine transistor runs at once, and its planted fault runs it
+  again at each corner. In runs G and H signoff ran each fault's corners two at a time.
 - The time-step bound of every bench is C x 3 mV / I where a run showed it safe
   (doc/notes/timestep_study.md); the 1 ms ramp and the startup bench keep C x 2 mV / I.
 - signoff/ifc_core.toml runs at nice 19, so its runs take the cores that the
