@@ -920,8 +920,9 @@ flow/counter_flow.tcl takes rtl/goolic_counter.sv through the kit's stock OpenRO
 SIGNOFF_DIR/flow (build/flow outside signoff), on two cores. It then times the routed
 design (6_final.odb and 6_final.spef) in OpenROAD one corner at a time, the kit's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, with flow/counter_sta.tcl, and runs
-the platform's KLayout DRC deck on the final GDS without its density rules, which only a
-filled chip can meet.
+the platform's minimal KLayout DRC deck (sg13g2_minimal.lydrc) on the final GDS without
+its density rules, which only a filled chip can meet. The kit's full DRC deck is not in
+the bench.
 
 - clk_cco is 50 MHz and clk_ref has its own period, 30,517.6 ns. The crossings between
   them and the asynchronous inputs (rst_n, en) are bounded by 20 ns of data path with

@@ -204,7 +204,7 @@ of reset, with the converter clock running and dead.
 `make flow` runs flow/counter_flow.tcl, which takes the counter through the kit's stock
 OpenROAD flow (ORFS, platform ihp-sg13g2) with CORNERS = slow fast and the kit's own
 Liberty files, then times the routed design one corner at a time with a 5 % derate and
-counts every violation that the flow and the platform's DRC deck report
+counts every violation that the flow and the platform's minimal DRC deck report
 (doc/benches.rst, "Counter flow"). The flow's `make lvs` fails as installed and is not
 used.
 
