@@ -305,5 +305,6 @@ planted faults, and the notes named below hold the details.
        stage_load_on_input (signoff/goolic.toml): the core's PL pin wired to IIN in
        spice/goolic.spice, so each stage's load copies the input and V_T grows as
        log I, which the model's V_T + k sqrt(I) cannot follow; model_agreement reads
-       7.3 % at tt in a scratch run (doc/notes/model_free_fit_follows_fault.md).
-       Each caught in the whole run.
+       8.4 to 13.1 % at the three corners in the whole run of 91618b9
+       (doc/notes/model_free_fit_follows_fault.md). [[fault]] counter_saturation_lost:
+       counter_bench reads 2 failures. Each caught in the whole run of 91618b9.
