@@ -31,6 +31,7 @@ the longest group's, and its CPU minutes about twice to three times that.
 | G | 36dc4a9 | 1,789 s | 1,780 s | 220 min |
 | H | 4af181c | 1,838 s | 1,829 s | 222 min |
 | I | 91618b9 | 1,641 s | 1,628 s | 196 min |
+| J | dfc7c0d | 1,563 s | 1,554 s | 188 min |
 
 Run A had the bias_start deck in one piece (one ngspice a corner, 15 to 21 minutes), the
 inl bench at 27 periods a point and supply at 26. Run B had inl stopping each point
@@ -57,7 +58,8 @@ s after every row had run, the supply fault's three corners two at a time. Run H
 model bench to ten runs of three periods and the power bench by its own periods, and
 still took 1,838 s, 49 s more than G with 2 minutes more CPU time. Run I averages 16
 periods a point in the inl bench, from a recorded study (doc/notes/inl_periods_study.md),
-and fits the model at four currents.
+and fits the model at four currents. Run J changed only documents and plots against run I and gave the same
+figures.
 
 ## Run B, per bench and corner
 
