@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 
 import pytest
@@ -11,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import cmddeck  # noqa: E402
 import ifcmeas  # noqa: E402
 from ifcmeas import MeasureError  # noqa: E402
+from postrun import figure, run_post  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 
@@ -114,6 +114,15 @@ def test_worst_deviation_whichever_its_sign_and_place(order):
     freqs[2] += order[0] * 0.01 * full
     freqs[4] += order[1] * 0.01 * full
     assert ifcmeas.inl_endpoint_pct(CURRENTS, freqs) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_each_point_error_in_its_own_place_and_sign():
+    freqs = [5e12 * i for i in CURRENTS]
+    full = freqs[-1]
+    freqs[2] += 0.01 * full
+    freqs[4] -= 0.02 * full
+    errors = ifcmeas.endpoint_errors_pct(CURRENTS[::-1], freqs[::-1])[::-1]
+    assert errors == pytest.approx([0.0, 0.0, 1.0, 0.0, -2.0, 0.0, 0.0], abs=1e-9)
 
 
 def test_points_in_any_order():
@@ -272,20 +281,6 @@ def fake_run(folder, tag, points, freq_of):
         write_wrdata(folder / f"{tag}_{k}.dat", t, [clk])
         lines.append(f"{tag} {k} {value:.6e} {step * 1.001:.6e} {tag}_{k}.dat")
     (folder / "run.log").write_text("ngspice chatter\n" + "\n".join(lines) + "\n")
-
-
-def run_post(script, folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lib", script)],
-                          env=env, capture_output=True, text=True, check=False)
-
-
-def figure(stdout, name):
-    for line in stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        if key == name:
-            return float(value)
-    raise AssertionError(f"{name} not printed")
 
 
 def test_post_inl_end_to_end(tmp_path):

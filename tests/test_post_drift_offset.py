@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 
 import pytest
@@ -11,6 +10,7 @@ import ifcmeas  # noqa: E402
 import post_drift  # noqa: E402
 import post_offset  # noqa: E402
 from ifcmeas import MeasureError  # noqa: E402
+from postrun import figure, run_post  # noqa: E402
 
 RTL = os.path.join(ROOT, "rtl", "goolic_counter.sv")
 
@@ -28,20 +28,6 @@ def fake_run(folder, tag, currents, freqs, periods=25):
                 handle.write(f"{n * step:.12e} {1.2 if high else 0.0:.3e}\n")
         lines.append(f"{tag} {k} {current:.6e} {step * 1.001:.6e} {tag}_{k}.dat")
     (folder / "run.log").write_text("\n".join(lines) + "\n")
-
-
-def run_post(script, folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lib", script)],
-                          env=env, capture_output=True, text=True, check=False)
-
-
-def figure(stdout, name):
-    for line in stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        if key == name:
-            return float(value)
-    raise AssertionError(f"{name} not printed")
 
 
 # DRIFT

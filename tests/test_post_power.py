@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 
 import pytest
@@ -10,8 +9,8 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import ifcmeas  # noqa: E402
 from ifcmeas import MeasureError  # noqa: E402
+from postrun import figure, run_post  # noqa: E402
 
-SCRIPT = os.path.join(ROOT, "benches", "lib", "post_power.py")
 STEP = 1e-9
 PERIOD = 100e-9
 T_ON = 1e-6
@@ -36,24 +35,10 @@ def run_folder(folder, parked_a, running_a, en_rises=True, columns=4):
     (folder / "run.log").write_text(f"chatter\npower_point 0 2e-6 {STEP * 1.001:.6e} power.dat\n")
 
 
-def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True,
-                          check=False)
-
-
-def figure(stdout, name):
-    for line in stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        if key == name:
-            return float(value)
-    raise AssertionError(f"{name} not printed")
-
-
 @pytest.mark.parametrize("parked,running", [(16e-6, 24e-6), (24e-6, 16e-6)])
 def test_running_and_parked_currents_each_from_its_own_span(tmp_path, parked, running):
     run_folder(tmp_path, parked, running)
-    done = run_post(tmp_path)
+    done = run_post("post_power.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figure(done.stdout, "idd_ua") == pytest.approx((running - I_IN) * 1e6, rel=1e-3)
     assert figure(done.stdout, "idd_parked_ua") == pytest.approx((parked - I_IN) * 1e6, rel=1e-3)
@@ -66,7 +51,7 @@ def test_post_power_refuses_bad_input(tmp_path, damage):
                columns=3 if damage == "short_column" else 4)
     if damage == "no_log":
         (tmp_path / "run.log").unlink()
-    done = run_post(tmp_path)
+    done = run_post("post_power.py", tmp_path)
     assert done.returncode != 0
     assert "idd_parked_ua" not in done.stdout
 

@@ -113,6 +113,12 @@ def mean_over(t, y, t0, t1):
 
 def inl_endpoint_pct(currents, freqs):
     """INL after an end-point fit, in % of full scale (the frequency at the largest current)."""
+    return max(abs(error) for error in endpoint_errors_pct(currents, freqs))
+
+
+def endpoint_errors_pct(currents, freqs):
+    """Each point's error from the line through the end points, in % of full scale, in the
+    order given."""
     if len(currents) != len(freqs):
         raise MeasureError("currents and frequencies differ in number")
     if len(currents) < 3:
@@ -127,8 +133,7 @@ def inl_endpoint_pct(currents, freqs):
     if not f_hi > 0.0:
         raise MeasureError("full-scale frequency is not positive")
     slope = (f_hi - f_lo) / (i_hi - i_lo)
-    worst = max(abs(f - (f_lo + (i - i_lo) * slope)) for i, f in points)
-    return 100.0 * worst / f_hi
+    return [100.0 * (f - (f_lo + (i - i_lo) * slope)) / f_hi for i, f in zip(currents, freqs)]
 
 
 def fs_counts(f_hz, window_cycles, f_ref=F_REF_PRODUCT):

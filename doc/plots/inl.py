@@ -1,12 +1,7 @@
 import matplotlib.pyplot as plt
 
 import plotrun
-
-
-def endpoint_error_pct(currents, freqs):
-    (i_lo, f_lo), (i_hi, f_hi) = min(zip(currents, freqs)), max(zip(currents, freqs))
-    slope = (f_hi - f_lo) / (i_hi - i_lo)
-    return [100.0 * (f - (f_lo + (i - i_lo) * slope)) / f_hi for i, f in zip(currents, freqs)]
+import ifcmeas  # noqa: E402, on the path that plotrun sets
 
 
 # Generates doc/inl.png
@@ -16,7 +11,7 @@ def draw(run, png):
     for corner in plotrun.CORNERS:
         currents, freqs, paths = plotrun.inl_points(run, corner)
         files += paths
-        errors = endpoint_error_pct(currents, freqs)
+        errors = ifcmeas.endpoint_errors_pct(currents, freqs)
         worst = max(abs(error) for error in errors)
         label = plotrun.corner_label(corner, plotrun.bench_folder(run, "inl", corner))
         axes.semilogx([i * 1e9 for i in currents], errors, "o-", color=plotrun.COLORS[corner],
