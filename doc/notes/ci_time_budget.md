@@ -32,6 +32,7 @@ the longest group's, and its CPU minutes about twice to three times that.
 | H | 4af181c | 1,838 s | 1,829 s | 222 min |
 | I | 91618b9 | 1,641 s | 1,628 s | 196 min |
 | J | dfc7c0d | 1,563 s | 1,554 s | 188 min |
+| K | 32f5015 | 1,703 s | 1,690 s | 207 min |
 
 Run A had the bias_start deck in one piece (one ngspice a corner, 15 to 21 minutes), the
 inl bench at 27 periods a point and supply at 26. Run B had inl stopping each point
@@ -59,7 +60,9 @@ model bench to ten runs of three periods and the power bench by its own periods,
 still took 1,838 s, 49 s more than G with 2 minutes more CPU time. Run I averages 16
 periods a point in the inl bench, from a recorded study (doc/notes/inl_periods_study.md),
 and fits the model at four currents. Run J changed only documents and plots against run I and gave the same
-figures.
+figures. Run K shared the end-point fit between the INL figure and its plot, which
+left every figure as it was; it took 140 s more than J with 19 minutes more CPU time for
+the same work, so a whole run here can land 2 to 3 minutes either side of 27 minutes.
 
 ## Run B, per bench and corner
 
