@@ -9,7 +9,7 @@ module startup_enable (
   localparam int WIDTHS = 7;
   localparam int PHASES = 4;
   localparam realtime SETTLE_NS = 1000.0;    // EN low while the input settles
-  localparam realtime TAIL_NS = 1000.0;      // after the last case, before DONE
+  localparam real LONGEST = 2.0;             // periods: a longer pulse parks as the long park does
 
   realtime width_ns [WIDTHS] = '{2.0, 5.0, 10.0, 20.0, 100.0, 1000.0, 5000.0};
   real     phase [PHASES - 1] = '{1.0 / 6.0, 0.5, 5.0 / 6.0};   // of a period after a CLK rise
@@ -28,6 +28,7 @@ module startup_enable (
 
     // pulses, each on the second CLK rise after the previous restart
     for (int w = 0; w < WIDTHS; w++) begin
+      if (width_ns[w] > LONGEST * period_ns) continue;
       for (int p = 0; p < PHASES; p++) begin
         if (p < PHASES - 1) begin
           #(phase[p] * period_ns);
@@ -39,7 +40,7 @@ module startup_enable (
         repeat (2) @(posedge clk);
       end
     end
-    #TAIL_NS done = 1'b1;                  // the transient stops here, between CLK edges
+    #(period_ns / 4.0) done = 1'b1;        // the transient stops here, between CLK edges
   end
 
 endmodule

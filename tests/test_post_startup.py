@@ -140,6 +140,35 @@ def test_release_pulse_late_after_the_clk_fall_fails():
         ifcmeas.first_period_ratios(*sequence(RATIOS, release_delay=100e-9), post_startup.PULSES, 20e-9)
 
 
+FULL_SCALE_PERIOD = 100e-9
+SHORT = ifcmeas.played_pulses(post_startup.PULSES, FULL_SCALE_PERIOD, post_startup.LONGEST)
+
+
+def test_pulses_longer_than_two_periods_are_skipped():
+    assert len(ifcmeas.played_pulses(post_startup.PULSES, PERIOD, 2.0)) == 28
+    assert len(ifcmeas.played_pulses(post_startup.PULSES, 1e-6, 2.0)) == 24
+    assert len(SHORT) == 20
+    assert max(width for width, _ in SHORT) == pytest.approx(100e-9)
+    assert len(ifcmeas.played_pulses([(200e-9, 0.5), (201e-9, 0.5)], FULL_SCALE_PERIOD, 2.0)) == 1
+
+
+def test_short_period_sequence_with_the_skipped_pulses():
+    ratios = [1.33 + 0.002 * k for k in range(len(SHORT) + 1)]
+    period, got = ifcmeas.first_period_ratios(
+        *sequence(ratios, pulses=SHORT, period=FULL_SCALE_PERIOD), post_startup.PULSES, 20e-9,
+        longest=post_startup.LONGEST)
+    assert period == pytest.approx(FULL_SCALE_PERIOD, rel=1e-9)
+    assert got == pytest.approx(ratios, rel=1e-9)
+
+
+def test_long_pulse_played_at_a_short_period_fails():
+    ratios = [1.33] * (len(post_startup.PULSES) + 1)
+    with pytest.raises(MeasureError):
+        ifcmeas.first_period_ratios(
+            *sequence(ratios, period=FULL_SCALE_PERIOD), post_startup.PULSES, 20e-9,
+            longest=post_startup.LONGEST)
+
+
 def test_step_bound():
     t = [0.0, 10e-9, 24e-9, 30e-9]
     ifcmeas.check_step(t, 14e-9)
@@ -172,6 +201,19 @@ def test_post_startup_end_to_end(tmp_path):
     assert printed == pytest.approx(RATIOS, rel=1e-4)
     assert "cases = 29" in done.stdout
     assert "case pulse 5 us at RAMP2 release" in done.stdout
+
+
+def test_post_startup_at_full_scale(tmp_path):
+    ratios = [1.34 + 0.001 * k for k in range(len(SHORT) + 1)]
+    write_run(tmp_path, *sequence(ratios, pulses=SHORT, period=FULL_SCALE_PERIOD), max_step=1e-3)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = [float(line.split(" = ")[1]) for line in done.stdout.splitlines()
+               if line.startswith("first_period_ratio = ")]
+    assert printed == pytest.approx(ratios, rel=1e-4)
+    assert "cases = 21" in done.stdout
+    assert "case pulse 0.1 us at RAMP2 release" in done.stdout
+    assert "pulse 1 us" not in done.stdout
 
 
 @pytest.mark.parametrize("damage", ["no_log", "no_data", "garbled", "coarse"])

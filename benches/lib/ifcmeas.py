@@ -297,8 +297,14 @@ def check_step(t, max_step):
         raise MeasureError(f"time step {widest:.3e} s exceeds the bound {max_step:.3e} s")
 
 
-def first_period_ratios(t, clk, en, done, pulses, release_max, settle_edges=6):
-    """(settled period, first-period ratios) of a long park and the EN-low pulses after it."""
+def played_pulses(pulses, period, longest):
+    """The (width, phase) pulses of a sequence that skips those longer than longest periods."""
+    return [pulse for pulse in pulses if pulse[0] <= longest * period]
+
+
+def first_period_ratios(t, clk, en, done, pulses, release_max, settle_edges=6, longest=None):
+    """(settled period, first-period ratios) of a long park and the EN-low pulses after it.
+    With longest, the sequence played only the pulses of played_pulses()."""
     if not len(t) == len(clk) == len(en) == len(done):
         raise MeasureError("time, CLK, EN and DONE differ in length")
     swing = max(clk) - min(clk)
@@ -311,6 +317,18 @@ def first_period_ratios(t, clk, en, done, pulses, release_max, settle_edges=6):
     starts = crossings(t, en, en_level, "rise")
     stops = crossings(t, en, en_level, "fall")
     finish = crossings(t, done, 0.5 * (max(done) + min(done)), "rise") if max(done) > min(done) else []
+    if not starts:
+        raise MeasureError("EN never rises")
+
+    def rises_between(a, b):
+        return [edge for edge in rises if a < edge < b]
+
+    settle = rises_between(starts[0], (stops + finish + [t[-1]])[0])
+    if len(settle) < settle_edges:
+        raise MeasureError(f"{len(settle)} CLK rises after the first enable, fewer than {settle_edges}")
+    period = (settle[settle_edges - 1] - settle[1]) / (settle_edges - 2)
+    if longest is not None:
+        pulses = played_pulses(pulses, period, longest)
     if len(stops) != len(pulses) or len(starts) != len(pulses) + 1:
         raise MeasureError(f"EN rises {len(starts)} and falls {len(stops)} times, "
                            f"not {len(pulses) + 1} and {len(pulses)} (the transient ends at {t[-1]:.4e} s)")
@@ -321,14 +339,7 @@ def first_period_ratios(t, clk, en, done, pulses, release_max, settle_edges=6):
         raise MeasureError(f"DONE does not rise once after the last restart: the sequence did not "
                            f"finish (the transient ends at {t[-1]:.4e} s)")
 
-    def rises_between(a, b):
-        return [edge for edge in rises if a < edge < b]
-
     ends = stops + [finish[0]]
-    settle = rises_between(starts[0], ends[0])
-    if len(settle) < settle_edges:
-        raise MeasureError(f"{len(settle)} CLK rises after the first enable, fewer than {settle_edges}")
-    period = (settle[settle_edges - 1] - settle[1]) / (settle_edges - 2)
     ratios = []
     for k, start in enumerate(starts):
         edges = rises_between(start, ends[k])

@@ -8,6 +8,7 @@ import ifcmeas  # noqa: E402
 WIDTHS = (2e-9, 5e-9, 10e-9, 20e-9, 0.1e-6, 1e-6, 5e-6)
 PHASES = (1 / 6, 1 / 2, 5 / 6, ifcmeas.RELEASE)
 PULSES = [(width, phase) for width in WIDTHS for phase in PHASES]
+LONGEST = 2.0            # periods: the sequence skips longer pulses
 RELEASE_MAX = 30e-9      # a release-phase pulse starts this soon after CLK falls
 PHASE_NAMES = {1 / 6: "T/6", 1 / 2: "T/2", 5 / 6: "5T/6", ifcmeas.RELEASE: "RAMP2 release"}
 
@@ -24,9 +25,10 @@ def main():
     if len(values) != 3:
         raise ifcmeas.MeasureError(f"{name}: {len(values)} vectors, not clk, en, done")
     ifcmeas.check_step(t, max_step)
-    period, ratios = ifcmeas.first_period_ratios(t, *values, PULSES, RELEASE_MAX)
+    period, ratios = ifcmeas.first_period_ratios(t, *values, PULSES, RELEASE_MAX, longest=LONGEST)
+    played = ifcmeas.played_pulses(PULSES, period, LONGEST)
     print(f"period_us = {period * 1e6:.6g}")
-    for label, ratio in zip(["long park"] + [describe(*pulse) for pulse in PULSES], ratios):
+    for label, ratio in zip(["long park"] + [describe(*pulse) for pulse in played], ratios):
         print(f"case {label}")
         print(f"first_period_ratio = {ratio:.5g}")
     print(f"cases = {len(ratios)}")
