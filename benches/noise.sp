@@ -19,10 +19,10 @@ xmir vdd iin ramp rampn rampu ifc_mirror
 * rin stands in for the previous stage's R_comp, and ac 1 makes vin the .noise input.
 vin inx 0 dc 0.3 ac 1
 rin inx in {rin}
-xdut vdd 0 in ramp x y yd pl 0 vdd ifc_stage
+xdut vdd 0 in ramp x y yd pl 0 vdd vdd ifc_stage
 
 * NEXT STAGE
-xnext vdd 0 ramp rampn xn yn ydn pl 0 vdd ifc_stage
+xnext vdd 0 ramp rampn xn yn ydn pl 0 vdd vdd ifc_stage
 * unused third mirror copy at a mid-ramp level
 vru rampu 0 0.3
 * Hold the noise bias on the upper branch (X high, Y low) inside the hysteresis.

@@ -28,7 +28,7 @@ cwire clk 0 50f
 xbr vdd 0 plr ifc_bias
 vinr inr 0 0
 irr vdd rampr 2u
-xrep vdd 0 inr rampr xr yr ydr plr 0 vdd ifc_stage
+xrep vdd 0 inr rampr xr yr ydr plr 0 vdd vdd ifc_stage
 
 .control
 set num_threads=1

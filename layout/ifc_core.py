@@ -266,6 +266,7 @@ def draw_mirror():
 # The rows are drawn with VSS at the bottom and placed flipped, so that VSS faces the
 # capacitor and the ramp bus above. IN rises through a gap in the NMOS row beside the sense
 # gate, RAMP just past the NMOS row's end; between them sits C, with R_comp folded beside it.
+# BP rises from the bypass NMOS through a gap of its own beside IN's, to R_comp's top end.
 # R_comp is drawn as five series pieces, which LVS merges into the schematic's one device.
 # The sense NMOS lies under the loads and the inverter, so X spans a few um on the top track.
 
@@ -283,6 +284,7 @@ STAGE_PMOS = [
     ("XBP1", 0.3, 0.13, "VDD", "Y", "YN"),
     ("XBP2", 1, 0.13, "VDD", "YN", "YD"),
     ("XPIP", 0.3, 0.13, "VDD", "PRE", "PRH"),
+    ("XMPB", 0.3, 0.25, "VDD", "BST", "RAMP"),
     ("XMP", 0.3, 4, "RAMP", "PRE", "VDD"),
 ]
 STAGE_NMOS = [
@@ -290,6 +292,7 @@ STAGE_NMOS = [
     ("XNC", 0.5, 4, "VSS", "NB", "PF"),
     ("XIN", 0.15, 0.13, "Y", "X", "VSS"),
     ("XMS", 4, 0.5, "X", "IN", "VSS"),
+    ("GAP", 1.2, "BP"),
     ("GAP", 1.6, "IN"),
     ("XBN1", 0.3, 0.13, "VSS", "Y", "YN"),
     ("XBN2", 0.5, 0.13, "VSS", "YN", "YD"),
@@ -297,14 +300,15 @@ STAGE_NMOS = [
     ("XPIN", 0.3, 0.13, "VSS", "PRE", "PRH"),
     ("XMKS", 1, 0.13, "VSS", "PRH", "KC"),
     ("XMR", 0.5, 0.13, "VSS", "RST", "RAMP"),
+    ("XMBR", 1, 0.13, "VSS", "RST", "BP"),
     ("XMK", 0.3, 2, "KC", "RAMP", "RAMP"),
 ]
 STAGE_CAP = {"w": "10u", "l": "9.8u"}                # XC, RAMP over BP
 STAGE_RCOMP = {"w": "0.5u", "l": "14u", "b": "0"}   # XR, BP to VSS: five in series make its 70 um
 STAGE_RCOMP_PIECES = 5
-STAGE_TRACKS = ["X", None, "XS", "PF", "PL", "NB", "PRH", "KC", "PRE", "RST", "Y", "YD", "YN",
-                None, "RAMP", None, "IN"]
-STAGE_EXITS = ["RST", "PRE", "PL", "YD"]
+STAGE_TRACKS = ["X", None, "XS", "PF", "PL", "NB", "PRH", "KC", "BST", "PRE", "RST", "Y", "YD", "YN",
+                "BP", None, "RAMP", None, "IN"]
+STAGE_EXITS = ["RST", "PRE", "BST", "PL", "YD"]
 
 
 def draw_stage():
@@ -312,6 +316,7 @@ def draw_stage():
     rows = layout.create_cell("ifc_stage_rows")
     x0 = 1.0
     x_in = gap_at("nmos", STAGE_NMOS, x0, "IN")
+    x_bp = gap_at("nmos", STAGE_NMOS, x0, "BP")
     cap = device("cmim", **STAGE_CAP)
     mim, plate_m5 = extent(cap, "MIM"), extent(cap, "Metal5")
     cap_x = x_in + 0.7 - (plate_m5.left - mim.left)            # MIM's left edge
@@ -319,7 +324,8 @@ def draw_stage():
                  cap_x + plate_m5.width() + 1.2)
     exits = [(net, x_ramp + 0.8 + 0.7 * i) for i, net in enumerate(STAGE_EXITS)]
     width = max(row_end("pmos", STAGE_PMOS, x0) + 1.2, exits[-1][1] + 0.6)
-    legs = [("IN", x_in, "bottom", "Metal2"), ("RAMP", x_ramp, "bottom", "Metal2")]
+    legs = [("IN", x_in, "bottom", "Metal2"), ("RAMP", x_ramp, "bottom", "Metal2"),
+            ("BP", x_bp, "bottom", "Metal2")]
     legs += [(net, x, "top", "Metal4") for net, x in exits]
     geometry = block(rows, x0, width, STAGE_NMOS, STAGE_PMOS, STAGE_TRACKS, legs=legs)
     height = geometry["top"]
@@ -349,16 +355,21 @@ def draw_stage():
         rect(cell, "Metal1", a.left, a.bottom, a.right, b.top)
     first, last = pads[0][0], pads[-1][STAGE_RCOMP_PIECES % 2]
     rect(cell, "Metal1", first.left, height - 0.5, first.right, first.top)
-    x_bp = m5.left + 0.6
-    rect(cell, "Metal1", last.left, last.bottom, x_bp + 0.35, last.top)
-    via(cell, "Metal1", "Metal5", x_bp, last.center().y, 2, 2)
+    x_plate = m5.left + 0.6
+    rect(cell, "Metal1", last.left, last.bottom, x_plate + 0.35, last.top)
+    via(cell, "Metal1", "Metal5", x_plate, last.center().y, 2, 2)
+
+    # the bypass NMOS's BP rises beside IN and meets the strip from R_comp to the plate
+    rect(cell, "Metal2", x_bp - 0.1, height, x_bp + 0.1, last.center().y + 0.1)
+    via(cell, "Metal1", "Metal2", x_bp, last.center().y)
     return cell, {"ramp": x_ramp, "in": x_in, "exits": dict(exits), "top": top, "width": width,
                   "vss": (height - RAIL, height), "vdd": (height - geometry["vdd"][1], height - geometry["vdd"][0])}
 
 
 # PARK LOGIC
 # Set decode S = Y1 Y2 Y3, clear decode R = NOR3(Y1, Y2, not Y3), the memory node QN with
-# its weak pull-up and capacitor, EN and PARK = NAND(QN, EN).
+# its weak pull-up and capacitor, EN, PARK = NAND(QN, EN) and the preset boost
+# BST = NAND(PARK, not Y3).
 
 PARK_PMOS = [
     ("XS1P", 0.3, 0.13, "VDD", "YD1", "SN"),
@@ -371,11 +382,13 @@ PARK_PMOS = [
     ("XR3P", 1, 0.13, "R", "Y3B", "RB"),
     ("XRIP", 0.5, 0.13, "VDD", "R", "RN"),
     ("XQR", 0.5, 0.13, "QN", "RN", "QE"),
-    ("XQRE", 0.15, 8, "VDD", "ENB", "QE"),
+    ("XQRE", 0.5, 0.13, "VDD", "ENB", "QE"),
     ("XENP", 0.5, 0.13, "VDD", "EN", "ENB"),
     ("XP1P", 0.5, 0.13, "VDD", "QN", "PARK"),
     ("XP2P", 0.5, 0.13, "VDD", "EN", "PARK"),
     ("XPKP", 0.5, 0.13, "VDD", "PARK", "PARKN"),
+    ("XB1P", 0.5, 0.13, "VDD", "PARK", "BST"),
+    ("XB2P", 0.5, 0.13, "VDD", "Y3B", "BST"),
     ("XQL", 0.15, 10, "VDD", "PL", "QN"),
 ]
 PARK_NMOS = [
@@ -393,12 +406,14 @@ PARK_NMOS = [
     ("XENN", 0.3, 0.13, "VSS", "EN", "ENB"),
     ("XP1N", 0.6, 0.13, "PARK", "QN", "PA"),
     ("XP2N", 0.6, 0.13, "VSS", "EN", "PA"),
+    ("XB1N", 0.6, 0.13, "BST", "PARK", "BA"),
+    ("XB2N", 0.6, 0.13, "VSS", "Y3B", "BA"),
     ("XPKN", 0.3, 0.13, "VSS", "PARK", "PARKN"),
 ]
 PARK_CAP = {"w": "4u", "l": "4u"}                   # XCQ, QN over VSS
-PARK_TRACKS = ["YD1", "YD2", "YD3", "PL", "PARK", "PARKN", "QE", "RA", "RB", "R", "RN", "Y3B",
-               "QN", "S", "SN", "SA", "SB", "PA", "ENB", "EN"]
-PARK_ENTRIES = ["YD1", "YD2", "YD3", "PL", "PARK", "PARKN"]
+PARK_TRACKS = ["YD1", "YD2", "YD3", "PL", "PARK", "PARKN", "BST", "QE", "RA", "RB", "R", "RN", "Y3B",
+               "QN", "S", "SN", "SA", "SB", "PA", "BA", "ENB", "EN"]
+PARK_ENTRIES = ["YD1", "YD2", "YD3", "PL", "PARK", "PARKN", "BST"]
 
 
 def draw_park():
@@ -435,12 +450,13 @@ def draw_park():
 # mirror. Pin channel and bus are Metal3; stage exits drop into the pin channel in Metal4,
 # everything else meets them in Metal2. VDD is strapped on the left edge, VSS on the right.
 
-PINS = ["YD3", "PL", "YD2", "VDD", "YD1", "PARKN", "PARK", "VSS"]    # pin channel, bottom up
+PINS = ["YD3", "PL", "YD2", "VDD", "YD1", "BST", "PARKN", "PARK", "VSS"]    # pin channel, bottom up
 PIN_PITCH = 1.6
 BUS = ["RAMP3", "RAMP2", "RAMP1"]                                 # bottom up
 BUS_PITCH = 3.0
-STAGE_TIES = {1: {"RST": "PARK", "PRE": "VDD"}, 2: {"RST": "VSS", "PRE": "PARKN"},
-              3: {"RST": "VSS", "PRE": "VDD"}}
+STAGE_TIES = {1: {"RST": "PARK", "PRE": "VDD", "BST": "VDD"},
+              2: {"RST": "VSS", "PRE": "PARKN", "BST": "BST"},
+              3: {"RST": "VSS", "PRE": "VDD", "BST": "VDD"}}
 
 
 def clear_of(xs, others, distance):

@@ -1,9 +1,9 @@
 .subckt ifc_core VDD VSS IIN EN PL YD2
 * RING
 xmir VDD IIN RAMP1 RAMP2 RAMP3 ifc_mirror
-xs1 VDD VSS RAMP3 RAMP1 X1 Y1 YD1 PL PARK VDD   ifc_stage
-xs2 VDD VSS RAMP1 RAMP2 X2 Y2 YD2 PL VSS  PARKN ifc_stage
-xs3 VDD VSS RAMP2 RAMP3 X3 Y3 YD3 PL VSS  VDD   ifc_stage
+xs1 VDD VSS RAMP3 RAMP1 X1 Y1 YD1 PL PARK VDD   VDD ifc_stage
+xs2 VDD VSS RAMP1 RAMP2 X2 Y2 YD2 PL VSS  PARKN BST ifc_stage
+xs3 VDD VSS RAMP2 RAMP3 X3 Y3 YD3 PL VSS  VDD   VDD ifc_stage
 * The decode reads the stages' buffered YD, so the long decode routes stay off Y, whose
 * rise opens the regeneration switch: 22 fF of route on Y cost 6 mV of trip overshoot.
 
@@ -33,13 +33,20 @@ XRIN RN R VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XQS  QN S VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; set: < 0.1 ns
 XQE  QN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; EN low sets it too
 XQR  QN RN QE VDD sg13_lv_pmos w=0.5u l=0.13u     ; clear in the parked pattern...
-XQRE QE ENB VDD VDD sg13_lv_pmos w=0.15u l=8u    ; ...only with EN high, and slowly
+XQRE QE ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; ...only with EN high
 XQL  QN PL VDD VDD sg13_lv_pmos w=0.15u l=10u     ; ~15 nA, 1/130 of a PL unit: a set decays in ~1 us
 XCQ  QN VSS cap_cmim w=4u l=4u                    ; 24 fF
-* XQRE takes ~30 ns to clear QN, so PARK outlasts 5 R_comp C even when an EN-low glitch
-* lands while the ring already stands in the parked pattern; RAMP1 then restarts empty.
+* The clear is as fast as the set. RAMP1's capacitor empties through stage 1's R_comp
+* bypass within ~1 ns of PARK, so even a glitch that lands in the parked pattern restarts
+* RAMP1 empty.
 XENP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* PRESET BOOST, BST = NAND(PARK, not YD3): RAMP2 rises fast until stage 3 trips
+XB1P BST PARK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XB2P BST Y3B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XB1N BST PARK BA VSS sg13_lv_nmos w=0.6u l=0.13u
+XB2N BA Y3B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * PARK = NAND(QN, EN)
 XP1P PARK QN VDD VDD sg13_lv_pmos w=0.5u l=0.13u

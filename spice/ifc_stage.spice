@@ -1,4 +1,4 @@
-.subckt ifc_stage VDD VSS IN RAMP X Y YD PL RST PRE
+.subckt ifc_stage VDD VSS IN RAMP X Y YD PL RST PRE BST
 * LOAD BIAS
 XLU  NB PL VDD VDD sg13_lv_pmos w=2u l=2u        ; PL unit, 1 uA at tt
 XNB  NB NB VSS VSS sg13_lv_nmos w=0.5u l=4u      ; long L: the turnaround matches within 1 %
@@ -32,13 +32,16 @@ XBN2 YD YN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * RESET AND PRESET
 XMR  RAMP RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMBR BP RST VSS VSS sg13_lv_nmos w=1u l=0.13u    ; R_comp bypass: reset empties C in ~1 ns, not 5 R C
 XMP  RAMP PRE VDD VDD sg13_lv_pmos w=0.3u l=4u   ; weak preset, ~4 uA at tt
+XMPB RAMP BST VDD VDD sg13_lv_pmos w=0.3u l=0.25u ; boost, ~33 uA at tt, until the next stage trips
 XPIP PRH PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XPIN PRH PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMKS KC PRH VSS VSS sg13_lv_nmos w=1u l=0.13u    ; clamp enable, off in the running stages
 XMK  RAMP RAMP KC VSS sg13_lv_nmos w=0.3u l=2u   ; clamp: RAMP parks at 0.55-0.66 V, clear of the mirror's triode edge
 * A preset to VDD put the mirror copy in deep triode and kicked IIN by 16 mV on enable,
-* so the preset pulls into the clamp instead.
+* so the preset pulls into the clamp instead. The core stops the boost once the next stage
+* has tripped, so the ring parks in a few nanoseconds and the park draws no more current.
 
 * INTEGRATING CAPACITOR
 XC   RAMP BP cap_cmim w=10u l=9.8u               ; 147 fF: 10 MHz at 2 uA, tt, with the sense gate and the drawn wiring
