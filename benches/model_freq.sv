@@ -1,10 +1,10 @@
 // Frequency of the converter model at the current given by +iin=AMPERES.
 `timescale 1ns / 1fs
 module model_freq #(
-    parameter real C_VT = 65.57,
-    parameter real Q_OVERSHOOT = 2.267,
-    parameter real T_DELAY = -1.149,
-    parameter real I_OFFSET = 1.995
+    parameter real C_VT = 66.52,
+    parameter real Q_OVERSHOOT = 2.281,
+    parameter real T_DELAY = -1.075,
+    parameter real I_OFFSET = 1.988
 );
 
   localparam int PERIODS = 20;

@@ -3,12 +3,12 @@
 module goolic_model #(
     // The defaults are the typical corner's terms from the model bench and the mismatch of
     // the slow corner's 40 fixed-seed samples (model/mismatch_sigma.py on the mismatch bench).
-    parameter real C_VT = 65.57,        // fC, charge of one stage's ramp up to V_T
-    parameter real Q_OVERSHOOT = 2.267, // fC at 1 uA, trip overshoot charge, grows as sqrt(I)
-    parameter real T_DELAY = -1.149,    // ns, loop delay of a stage less R_comp C
-    parameter real I_OFFSET = 1.995,    // nA, added by the sensing path's 500 Mohm and leakage
-    parameter real SIGMA_VT = 0.01451,  // relative sigma of each stage's C V_T
-    parameter real SIGMA_COPY = 0.004763,  // relative sigma of each mirror unit's current
+    parameter real C_VT = 66.52,        // fC, charge of one stage's ramp up to V_T
+    parameter real Q_OVERSHOOT = 2.281, // fC at 1 uA, trip overshoot charge, grows as sqrt(I)
+    parameter real T_DELAY = -1.075,    // ns, loop delay of a stage less R_comp C
+    parameter real I_OFFSET = 1.988,    // nA, added by the sensing path's 500 Mohm and leakage
+    parameter real SIGMA_VT = 0.01435,  // relative sigma of each stage's C V_T
+    parameter real SIGMA_COPY = 0.004259,  // relative sigma of each mirror unit's current
     parameter int  SEED = 0             // mismatch draw, 0 for none
 ) (
     input  real  iin,                   // A, the sensed input current

@@ -1,10 +1,10 @@
 // INL and gain spread of the converter model over many fixed-seed mismatch draws.
 `timescale 1ns / 1fs
 module model_mismatch #(
-    parameter real C_VT = 65.57,
-    parameter real Q_OVERSHOOT = 2.267,
-    parameter real T_DELAY = -1.149,
-    parameter real I_OFFSET = 1.995,
+    parameter real C_VT = 66.52,
+    parameter real Q_OVERSHOOT = 2.281,
+    parameter real T_DELAY = -1.075,
+    parameter real I_OFFSET = 1.988,
     parameter real SIGMA_VT = 0.0,
     parameter real SIGMA_COPY = 0.0,
     parameter int  DRAWS = 200,
