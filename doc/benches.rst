@@ -34,8 +34,8 @@ bench is a Python script that writes its own decks, runs ngspice and prints its 
      - supply current at 2 uA, running and parked
    * - startup
      - startup.sp, startup_enable.sv, post_startup.py
-     - R4
-     - first period after a long park and 28 EN-low pulses
+     - R4, startup_high_current
+     - first period after a long park and up to 28 EN-low pulses, at 20 nA, 200 nA and 2 uA
    * - bias_start
      - bias_start.sp, bias_start.py
      - start-up
@@ -335,9 +335,10 @@ wiring is charged by the IP's buffer and counts.
 Startup
 -------
 
-The startup bench times the first full CLK period after enable at 20 nA, from a long park
-and after 28 short EN-low pulses. The input settles parked (the operating point is solved
-with EN low). EN comes from benches/startup_enable.sv in d_cosim (built by make as
+The startup bench times the first full CLK period after enable, from a long park and
+after short EN-low pulses. It runs at 20 nA (row R4) and, for the project row
+startup_high_current, at 200 nA and 2 uA (the parameter iin). The input settles parked
+(the operating point is solved with EN low). EN comes from benches/startup_enable.sv in d_cosim (built by make as
 build/rtl/startup_enable.vvp), which times every pulse from the ring's own CLK edges in
 this transient.
 
@@ -346,16 +347,21 @@ this transient.
 - EN-low pulses of 2, 5, 10 and 20 ns and of 0.1, 1 and 5 us follow. Each width is
   played at T/6, T/2 and 5T/6 after a CLK rise, and just after a CLK fall (RAMP2's
   release).
+- A width longer than two settled periods parks the ring as the long park does, so it is
+  skipped: 20 nA plays all 28 pulses, 200 nA 24 (no 5 us) and 2 uA 20 (no 1 or 5 us).
 - Each case starts on the second CLK rise after the previous restart.
-- DONE rises 1 us after the last case, between CLK edges, and the transient stops there.
+- DONE rises a quarter period after the last case's second CLK rise, between CLK edges,
+  and the transient stops there.
 
-The sequence takes 0.51 ms at tt and 0.62 ms at slow. The stop time of 1 ms ends a run
-whose ring never restarts. The step is at most C x 2 mV / I = 14 ns.
+At 20 nA the sequence takes 0.51 ms at tt and 0.62 ms at slow. The stop time, 50 us +
+1 ms x 20 nA / I, ends a run whose ring never restarts. The step is at most
+C x 2 mV / I (14 ns at 20 nA).
 
-The sequence model has an output delay of 20 ns, longer than the largest step, which
-puts every EN edge 20 ns after the sequence's own time. An output inside an accepted
-step made d_cosim cut the step back behind Icarus (note "Startup bench: the EN sequence
-in d_cosim cut back steps the solver had taken", doc/notes/startup_cosim_time_reversal.md).
+The sequence model has an output delay of 1.5 largest steps, which puts every EN edge
+that much after the sequence's own time (21 ns at 20 nA, 0.21 ns at 2 uA, 0.002 of a
+period). An output inside an accepted step made d_cosim cut the step back behind Icarus
+(note "Startup bench: the EN sequence in d_cosim cut back steps the solver had taken",
+doc/notes/startup_cosim_time_reversal.md).
 
 Note that ngspice reports the stop with its last solver message, "doAnalyses: Too many
 iterations without convergence", which is left from the operating point (gmin stepping).
@@ -368,6 +374,7 @@ CLK rises, and the sequence must finish, or the script exits non-zero.
 - The first-period ratio is (second CLK rise after an EN rise - that EN rise) / settled
   period.
 - The settled period is the mean over CLK rises 2 to 6 after the first EN rise.
+- The pulses expected are those no longer than two settled periods.
 - The first pulse must start after exactly the 6th CLK rise after the first enable, and
   every later one after exactly the second rise of the previous restart.
 - A pulse must last its width within 10 % plus 0.2 ns, and start within 0.02 of a period
@@ -386,7 +393,7 @@ CLK rises, and the sequence must finish, or the script exits non-zero.
    * - first_period_ratio
      - one for each case, after its ``case`` line (long park first)
    * - cases
-     - number of cases (29)
+     - number of cases (29 at 20 nA, 25 at 200 nA, 21 at 2 uA)
 
 Start-up of the reference (bias_start)
 --------------------------------------

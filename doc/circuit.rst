@@ -25,14 +25,15 @@ The blocks are one subcircuit a file in spice/.
      - VDD IIN O1 O2 O3
      - PMOS diode on IIN and three equal copies, 6u/12u units
    * - ifc_stage
-     - VDD VSS IN RAMP X Y PL RST PRE
-     - sense NMOS, load chain, inverter, discharge, reset and preset, C with R_comp
+     - VDD VSS IN RAMP X Y YD PL RST PRE BST
+     - sense NMOS, load chain, inverter, discharge, reset with the R_comp bypass, preset
+       and its boost, C with R_comp, decode buffer
    * - ifc_bias
      - VDD VSS PL
      - self-biased reference for the sense loads, PL decoupled by 2.2 pF
    * - ifc_core
-     - VDD VSS IIN EN PL Y2
-     - mirror, three stages, park memory and its decode
+     - VDD VSS IIN EN PL YD2
+     - mirror, three stages, park memory and its decode, preset boost
    * - ifc_outbuf
      - VDD VSS IN EN OUT
      - EN-gated clock buffer for 50 fF and the counter's clock pin
@@ -70,7 +71,7 @@ Integrating stage
 
 The sense NMOS (4u/0.5u) works against a fixed load current I_L of 12.5 uA, so V_T is its
 V_GS at 12.5 uA (353 mV at tt, 404 mV at slow, 299 mV at fast; stage bench on the
-extracted core, 2026-12-25) and does not depend on the input current. Each stage takes
+extracted core, 2026-12-27) and does not depend on the input current. Each stage takes
 I_L from one PL unit through a local turnaround into a short PMOS diode PF, and five
 0.5u/0.25u load units copy PF at about 2.5 uA each.
 
@@ -87,14 +88,17 @@ I_L from one PL unit through a local turnaround into a short PMOS diode PF, and 
 - R_comp (rppd) between the capacitor's bottom plate and VSS starts each ramp at
   I R_comp, which buys back R_comp C of delay. It is sized for the least INL, not for a
   zero residual. R_comp C (36 kohm and 147 fF, 5.3 ns at tt by the kit's typical values;
-  the stage bench's effective figure is 3.7 ns) takes back most of the constant part of
+  the stage bench's effective figure is 4.1 ns) takes back most of the constant part of
   the loop delay and part of the overshoot's delay at full scale, which cancels most of
   the overshoot's sqrt(I) error. C empties through R_comp well inside the hold third at
   the fast corner's full scale (5 R C 22 ns with the bcs values, against 26 ns).
-- RST resets RAMP and PRE presets it. The preset pulls RAMP through a weak PMOS into a
-  switched NMOS diode clamp, so RAMP parks at 0.55-0.66 V, above V_T and clear of the
-  mirror's triode edge. A preset to VDD held the mirror copy in deep triode and kicked
-  IIN by 16 mV on enable.
+- RST resets RAMP and, through an NMOS across R_comp, the capacitor's bottom plate, so a
+  reset empties C in about a nanosecond rather than 5 R_comp C.
+- PRE presets RAMP. The preset pulls RAMP through a weak PMOS into a switched NMOS diode
+  clamp, so RAMP parks at 0.55-0.66 V, above V_T and clear of the mirror's triode edge.
+  A preset to VDD held the mirror copy in deep triode and kicked IIN by 16 mV on enable.
+  BST low adds a boost PMOS of about 33 uA, which lifts RAMP over V_T within a few
+  nanoseconds at full scale.
 
 Park memory
 -----------
@@ -107,17 +111,20 @@ latch flipped in ngspice under the benches' large time steps.
 - EN low sets the memory, and so do X1, X2 and X3 low together, the in-phase mode that
   normal running never reaches (at most two are low at a time).
 - The memory is cleared only in the parked pattern (X1 high, X2 high, X3 low) with EN
-  high, and through a slow PMOS (0.15u/8u), so a clear takes about 30 ns. Set and clear
-  exclude each other, and a park that an EN-low pulse of any length starts completes
-  before the ring runs again. The slow clear matters when a short pulse lands while the
-  ring already stands in the parked pattern: PARK then still lasts longer than 5 R_comp C,
-  and RAMP1 restarts empty.
-- PARK resets RAMP1 and presets RAMP2 high. RAMP2 high trips stage 3, which holds RAMP3
-  at 0 and lets X1 rise: the ring parks in about 30 ns.
+  high. Set and clear exclude each other, and a park that an EN-low pulse of any length
+  starts completes before the ring runs again.
+- PARK resets RAMP1 and empties its capacitor, so RAMP1 restarts empty even when a short
+  pulse lands while the ring already stands in the parked pattern and PARK lasts only a
+  few nanoseconds.
+- PARK presets RAMP2 high, with the boost on (BST = NAND(PARK, not YD3)) until stage 3
+  trips. RAMP2 high trips stage 3, which holds RAMP3 at 0 and lets X1 rise, so the ring
+  parks within a few nanoseconds at full scale. The boost is then off and the weak
+  preset holds RAMP2 on its clamp.
 
 The decode reads the Y nodes, so X stays unloaded. After EN rises RAMP1 charges from 0
 and crosses V_T at T/3 (the first CLK edge) and again at 4T/3, so the first full period
-ends at 1.33 T.
+ends near 4/3 T: 1.32 to 1.38 T from 20 nA to 2 uA at the three corners (startup bench,
+extracted core, README).
 
 Reference
 ---------

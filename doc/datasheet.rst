@@ -10,7 +10,7 @@ fuel-gauge monitor of a battery power-management chip.
 The converter is a ring of three inverter-assisted integrating stages. Each stage
 integrates one copy of the input on a MIM capacitor until the next stage's sense NMOS
 trips, so the frequency follows I / (3 C V_T) by integration. EN low parks the ring, and
-the first period after EN ends within 1.4 periods.
+the first period after EN ends within 1.38 periods at every current and corner.
 
 Every figure below is marked by where it comes from:
 
@@ -22,7 +22,7 @@ Every figure below is marked by where it comes from:
   same corner;
 - logic: the counter's RTL in Icarus, or its routed netlist in OpenROAD.
 
-"CI run" is the whole `.ci/run` on a clean clone of commit 91618b9 on 2026-12-26,
+"CI run" is the whole `.ci/run` on a clean clone of commit ffa786f on 2026-12-27,
 whose signoff runs simulate every row at the three corners below. All figures are
 before trim.
 
@@ -124,57 +124,64 @@ unless the condition says otherwise.
      - condition
      - source
    * - full-scale frequency
-     - 8.06
-     - 10.00
-     - 12.65
+     - 7.95
+     - 9.84
+     - 12.40
      - MHz
      - 2 uA; min at slow, max at fast
      - convert, CI run (extracted)
    * - gain, end-point slope
-     - 4.027
-     - 4.994
-     - 6.316
+     - 3.970
+     - 4.913
+     - 6.191
      - MHz/uA
      - 20 nA to 2 uA
      - inl, CI run (extracted)
    * - INL after an end-point fit
      -
-     - 0.11
-     - 0.22
+     - 0.13
+     - 0.26
      - %FS
      - 7 currents, 20 nA to 2 uA, every corner
      - inl, CI run (extracted)
    * - INL at 1.0 V
      -
-     - 0.15
-     - 0.17
+     - 0.18
+     - 0.20
      - %FS
      - as above, VDD 1.0 V
      - inl, CI run (extracted)
    * - frequency shift over the supply
      -
-     - 0.23
-     - 0.67
+     - 0.35
+     - 0.84
      - %
      - 200 nA, 1.08 to 1.32 V
      - supply, CI run (extracted)
    * - frequency against nominal, mismatch
      -
-     - 1.09 (sigma)
-     - 2.53
+     - 1.10 (sigma)
+     - 3.03
      - %
      - 200 nA, slow, 40 fixed seeds, before trim
      - mismatch, CI run (extracted)
    * - first period after EN
      -
-     - 1.361
-     - 1.361
+     - 1.358
+     - 1.358
      - periods
      - 20 nA, long park and 28 EN-low pulses
      - startup, CI run (extracted)
+   * - first period after EN
+     -
+     - 1.359
+     - 1.377
+     - periods
+     - 200 nA and 2 uA, long park and 24 or 20 EN-low pulses; max at slow, 2 uA
+     - startup, CI run (extracted)
    * - supply current, running
      -
-     - 25.6
+     - 25.7
      -
      - uA
      - 2 uA, tt, input and counter excluded
@@ -187,30 +194,30 @@ unless the condition says otherwise.
      - EN low, 2 uA in, tt
      - power, CI run (extracted)
    * - full-scale code
-     - 23,620
-     - 29,302
-     - 37,049
+     - 23,288
+     - 28,829
+     - 36,327
      - counts
      - 2 uA, 96 cycles of 32.768 kHz
      - convert, CI run (extracted)
    * - code error of a window
      -
-     - 0.00
-     - 0.65
+     - 0.16
+     - 0.40
      - counts
      - 2 uA, counter RTL in the loop
      - convert, CI run (extracted)
    * - model against transistors
      -
-     - 0.58
-     - 0.91
+     - 0.55
+     - 1.05
      - %
      - five currents, every corner
      - model, CI run (extracted) and model
    * - gain drift
      -
-     - +965
-     - +1,020
+     - +955
+     - +1,011
      - ppm/C
      - 0 to 70 C; typ at tt, max at slow
      - drift, make drift (extracted)
@@ -222,11 +229,11 @@ unless the condition says otherwise.
      - 0 A; min at slow, max at tt 1.32 V
      - offset, make offset (extracted)
    * - f x window at 0 A
-     - 18.9
-     - 28.3
-     - 31.7
+     - 18.6
+     - 27.9
+     - 33.3
      - counts
-     - 0 A, as above
+     - 0 A; min at slow, max at fast
      - offset, make offset (extracted)
    * - period jitter, sigma_T / T
      -
@@ -251,7 +258,7 @@ unless the condition says otherwise.
      - counter_flow, CI run (logic)
    * - core area
      -
-     - 12,350
+     - 13,602
      -
      - um2
      - mirror, three stages, park memory
@@ -277,14 +284,16 @@ Start-up
 reset and RAMP2 sits on its clamp at about 0.55 V, above V_T, which holds RAMP3 at 0.
 When EN rises, RAMP1 integrates. Its crossing of V_T is the first CLK edge, a third of a
 period after EN, and stage 2 then empties RAMP2 and releases RAMP3. The first full
-period ends 1.33 to 1.36 periods after EN.
+period ends 1.32 to 1.38 periods after EN at every current from 20 nA to 2 uA and every
+corner, after a long park and after EN-low pulses (startup, CI run, extracted), apart
+from the runt edge that a 2 or 5 ns pulse at T/6 makes (doc/notes/startup_runt_clk_edge.md).
 
 Error budget
 ------------
 
 The error budget is split by its causes, each from the model with the terms of its
 corner and the mismatch of the slow corner's 40 transistor samples. model/model_mismatch.tcl
-(which `make model-mismatch` runs) made 200 fixed-seed draws at tt with the model's
+(`make model-mismatch`, 2026-12-27, commit 67ed34b) made 200 fixed-seed draws at tt with the model's
 defaults, which are the model bench's terms at tt in the CI run, and at slow with the
 terms of that run's model bench at slow.
 
@@ -297,46 +306,46 @@ terms of that run's model bench at slow.
      - gain sigma, % (tt / slow)
      - notes
    * - switching delay (loop delay, trip overshoot)
-     - 0.152 / 0.046
+     - 0.092 / 0.062
      - none (systematic)
-     - gain -1.4 % at full scale, tt
+     - gain -1.6 % at full scale, tt
    * - mirror mismatch
-     - +0.008 / +0.001
-     - 0.57 / 0.57
-     - SIGMA_COPY 0.48 % a unit, the diode and three copies
+     - +0.007 / +0.002
+     - 0.51 / 0.51
+     - SIGMA_COPY 0.43 % a unit, the diode and three copies
    * - capacitor mismatch
      - +0.000 / +0.000
      - 0.05 / 0.05
      - 0.10 % a capacitor, the kit's cmim matching
    * - sense threshold mismatch
-     - +0.003 / +0.001
-     - 0.74 / 0.74
+     - +0.002 / +0.001
+     - 0.73 / 0.73
      - the trip level's own sigma
    * - all mismatch together
-     - +0.009 / +0.002
-     - 0.92 / 0.92
-     - transistors: 1.09 % at 200 nA, slow
+     - +0.007 / +0.003
+     - 0.88 / 0.88
+     - transistors: 1.10 % at 200 nA, slow
 
 - A mismatch row's INL is its worst draw's INL less the nominal model's.
 - Switching delay is all of the model's INL, because the model's period is otherwise
-  linear in I + I_OFFSET. It also lowers the full-scale frequency, from 10.18 MHz
-  with no delay to 10.04 MHz at tt.
-- The model's INL, 0.152 / 0.046 %FS at tt / slow, lies against the transistors' 0.11 /
-  0.14 %FS. The differences are within the model's own error in frequency (0.58 / 0.60 %
+  linear in I + I_OFFSET. It also lowers the full-scale frequency, from 10.03 MHz
+  with no delay to 9.87 MHz at tt.
+- The model's INL, 0.092 / 0.062 %FS at tt / slow, lies against the transistors' 0.13 /
+  0.17 %FS. The differences are within the model's own error in frequency (0.55 / 0.67 %
   at the compared currents), so the model gives the size of the INL, not its last tenth.
   The model leaves out the copies' kick on IIN at high currents and the ramp slope's
   drift against the input current, about 1 % at fast.
 - The model draws the threshold's error stage by stage. In the transistor samples part of
-  it is common to the three stages (the reference's I_L, about 0.57 % of the trip level),
-  which the model leaves out, so its gain sigma of 0.92 % lies under the
-  transistors' 1.09 % at 200 nA.
+  it is common to the three stages (the reference's I_L, about 0.14 % of the trip level
+  in these 40 samples), which the model leaves out, so its gain sigma of 0.88 % lies
+  under the transistors' 1.10 % at 200 nA.
 
 INL under mismatch
 ------------------
 
-Over 200 fixed-seed draws of the model's mismatch terms (model), INL has a mean of 0.152
-and a worst of 0.161 %FS at tt, and 0.046 and 0.048 %FS at slow. Full scale spreads by
-0.92 % (sigma) at tt and 0.92 % at slow.
+Over 200 fixed-seed draws of the model's mismatch terms (model), INL has a mean of 0.092
+and a worst of 0.099 %FS at tt, and 0.062 and 0.065 %FS at slow. Full scale spreads by
+0.88 % (sigma) at tt and 0.88 % at slow.
 
 Mismatch moves the gain, not the linearity: a draw scales each stage's third by its own
 factor at every current, which an end-point fit takes out.
@@ -345,8 +354,8 @@ Temperature drift of gain
 -------------------------
 
 Gain is the end-point slope (f(2 uA) - f(20 nA)) / (2 uA - 20 nA), measured at 0 and
-70 C at each corner's process, passives and supply (`make drift`, 2026-12-26, commit
-01c23d2, extracted; doc/notes/gain_drift.md).
+70 C at each corner's process, passives and supply (`make drift`, 2026-12-27, commit
+67ed34b, extracted; doc/notes/gain_drift.md).
 
 .. list-table::
    :header-rows: 1
@@ -356,17 +365,17 @@ Gain is the end-point slope (f(2 uA) - f(20 nA)) / (2 uA - 20 nA), measured at 0
      - gain at 70 C, MHz/uA
      - drift, ppm/C
    * - tt (1.2 V)
-     - 4.861
-     - 5.200
-     - +965
+     - 4.783
+     - 5.114
+     - +955
    * - slow (ss, 1.08 V, wcs)
-     - 4.027
-     - 4.325
-     - +1,020
+     - 3.970
+     - 4.262
+     - +1,011
    * - fast (ff, 1.32 V, bcs)
-     - 5.909
-     - 6.317
-     - +953
+     - 5.798
+     - 6.193
+     - +942
 
 The gain follows 1 / (C V_T), and V_T falls with temperature. A gain calibrated at 35 C is
 off by about 3.5 % at 0 and at 70 C.
@@ -375,7 +384,7 @@ Offset and zero input
 ---------------------
 
 The sensing path's 500 Mohm sits across the mirror's diode, so (VDD - V_SG) / 500 Mohm
-flows into the ring whatever the input (`make offset`, 2026-12-26, extracted;
+flows into the ring whatever the input (`make offset`, 2026-12-27, commit 67ed34b, extracted;
 doc/notes/offset_zero_input.md).
 
 .. list-table::
@@ -386,34 +395,34 @@ doc/notes/offset_zero_input.md).
      - offset current, nA
      - f x window at 0 A, counts
    * - tt, 1.08 V
-     - 8.460
-     - 1.66
-     - 24.8
+     - 8.372
+     - 1.67
+     - 24.5
    * - tt, 1.20 V
-     - 9.657
+     - 9.512
      - 1.90
-     - 28.3
+     - 27.9
    * - tt, 1.32 V
-     - 10.823
+     - 10.652
      - 2.14
-     - 31.7
+     - 31.2
    * - slow
-     - 6.433
+     - 6.355
      - 1.57
-     - 18.9
+     - 18.6
    * - fast
-     - 10.441
-     - 1.66
-     - 30.6
+     - 11.366
+     - 1.85
+     - 33.3
 
 - The offset is 8 to 11 % of a 20 nA reading and moves by 2 nA/V with the supply, the
   resistor's own 1 / 500 Mohm. It must be taken off a reading at low current.
 - At 0 A the ring runs below the bench clock, which the counter needs its clock to
   exceed, so the counter reads fewer counts than f x window. The counter bench reads
-  codes 27, 27, 27 against 29.67 counts of f x window (the model at 0 A, tt). A code of
+  codes 27, 26, 26 against 29.14 counts of f x window (the model at 0 A, tt). A code of
   a few tens therefore means no input.
 - The model's I_OFFSET, from the ramp's slope, agrees: 1.99 nA at tt against 1.90 nA
-  here, and 1.27 nA at fast, where leakage takes part of the resistor's 2.18 nA off the
+  here, and 1.40 nA at fast, where leakage takes part of the resistor's 2.18 nA off the
   ramps.
 
 Supply current
@@ -427,7 +436,7 @@ Supply current
      - condition
      - source
    * - running at 2 uA
-     - 25.6
+     - 25.7
      - tt, input and counter excluded
      - power bench, CI run (extracted)
    * - parked (EN low)
@@ -437,7 +446,7 @@ Supply current
 
 Parked, the reference, the stages' load bias, stage 3's load with RAMP2 preset, the
 preset clamp and the three mirror copies, which still source the input, draw current.
-A low-power park is later work.
+The preset's boost runs only until the ring is parked. A low-power park is later work.
 
 Noise
 -----
@@ -490,5 +499,5 @@ Layout
 .. image:: ifc_core_layout.png
 
 The core (mirror, three stages, park memory and decode) is drawn by layout/ifc_core.py
-from the kit's KLayout PCells, 12,350 um2. The reference and the output buffer are not
+from the kit's KLayout PCells, 141.1 x 96.4 um (13,602 um2). The reference and the output buffer are not
 drawn yet. The counter is routed by the stock flow in a 150 x 150 um block.

@@ -187,8 +187,8 @@ planted faults, and the notes named below hold the details.
        restarted half parked.
      - serious (R4)
      - EN low also sets the park memory, which clears only in the parked pattern with
-       EN high, and through a slow PMOS (about 30 ns), so a park once begun completes
-       and empties RAMP1 even when the pattern is already there
+       EN high, so a park once begun completes and empties RAMP1, through the R_comp
+       bypass (RV-12), even when the pattern is already there
        (doc/notes/startup_short_park_ramp1.md).
      - startup bench, 29 cases: a long park and EN-low pulses of 2, 5, 10, 20 ns and
        0.1, 1, 5 us at T/6, T/2, 5T/6 and just after RAMP2's release, each timed from
@@ -308,3 +308,8 @@ planted faults, and the notes named below hold the details.
        8.4 to 13.1 % at the three corners in the whole run of 91618b9
        (doc/notes/model_free_fit_follows_fault.md). [[fault]] counter_saturation_lost:
        counter_bench reads 2 failures. Each caught in the whole run of 91618b9.
+   * - RV-12
+     - 2 uA, long park: first period 1.78 T; a slow clear held RAMP1 30 ns.
+     - serious
+     - R_comp bypass while reset, fast clear, preset boost.
+     - startup_high_current, 200 nA and 2 uA, every corner: at most 1.377 T (CI run of ffa786f).

@@ -192,28 +192,29 @@ def run_post(folder):
                           check=False)
 
 
-def test_post_startup_end_to_end(tmp_path):
-    write_run(tmp_path, *sequence(RATIOS), max_step=1e-3)
-    done = run_post(tmp_path)
-    assert done.returncode == 0, done.stderr
-    printed = [float(line.split(" = ")[1]) for line in done.stdout.splitlines()
-               if line.startswith("first_period_ratio = ")]
-    assert printed == pytest.approx(RATIOS, rel=1e-4)
-    assert "cases = 29" in done.stdout
-    assert "case pulse 5 us at RAMP2 release" in done.stdout
-
-
-def test_post_startup_at_full_scale(tmp_path):
-    ratios = [1.34 + 0.001 * k for k in range(len(SHORT) + 1)]
-    write_run(tmp_path, *sequence(ratios, pulses=SHORT, period=FULL_SCALE_PERIOD), max_step=1e-3)
-    done = run_post(tmp_path)
+def post_of_sequence(folder, ratios, **played):
+    """The post script's output on an ideal ring's waveform; its ratios must be the ring's."""
+    write_run(folder, *sequence(ratios, **played), max_step=1e-3)
+    done = run_post(folder)
     assert done.returncode == 0, done.stderr
     printed = [float(line.split(" = ")[1]) for line in done.stdout.splitlines()
                if line.startswith("first_period_ratio = ")]
     assert printed == pytest.approx(ratios, rel=1e-4)
-    assert "cases = 21" in done.stdout
-    assert "case pulse 0.1 us at RAMP2 release" in done.stdout
-    assert "pulse 1 us" not in done.stdout
+    return done.stdout
+
+
+def test_post_startup_end_to_end(tmp_path):
+    out = post_of_sequence(tmp_path, RATIOS)
+    assert "cases = 29" in out
+    assert "case pulse 5 us at RAMP2 release" in out
+
+
+def test_post_startup_at_full_scale(tmp_path):
+    ratios = [1.34 + 0.001 * k for k in range(len(SHORT) + 1)]
+    out = post_of_sequence(tmp_path, ratios, pulses=SHORT, period=FULL_SCALE_PERIOD)
+    assert "cases = 21" in out
+    assert "case pulse 0.1 us at RAMP2 release" in out
+    assert "pulse 1 us" not in out
 
 
 @pytest.mark.parametrize("damage", ["no_log", "no_data", "garbled", "coarse"])

@@ -35,8 +35,8 @@ the blocks and their sizes, doc/benches.rst the benches.
 | file | contents |
 |---|---|
 | `spice/ifc_mirror.spice` | input mirror, PMOS diode on IIN and three equal copies (6u/12u units) |
-| `spice/ifc_stage.spice` | one integrating stage (sense NMOS, switched load, inverter, discharge, C and R_comp, reset and preset, decode buffer) |
-| `spice/ifc_core.spice` | mirror, three stages, park memory with its set and clear decode |
+| `spice/ifc_stage.spice` | one integrating stage (sense NMOS, switched load, inverter, discharge, C and R_comp, reset with the R_comp bypass, preset with its boost, decode buffer) |
+| `spice/ifc_core.spice` | mirror, three stages, park memory with its set and clear decode, preset boost gate |
 | `spice/ifc_bias.spice` | self-biased reference (beta multiplier on rppd, K = 32) with start-up, PL decoupled by 2.2 pF |
 | `spice/ifc_outbuf.spice` | EN-gated output buffer for 50 fF and the counter's clock pin |
 | `spice/goolic.spice` | analog top level |
@@ -54,57 +54,63 @@ the blocks and their sizes, doc/benches.rst the benches.
 ## Results
 
 Every figure in the first table is from one whole `.ci/run` on a clean clone of commit
-91618b9 on 2026-12-26 (1,641 s on 8 cores). The core (mirror, stages, park logic) is
+ffa786f on 2026-12-27 (1,745 s on 8 cores, 221 CPU minutes). The core (mirror, stages, park logic) is
 simulated as extracted from its layout with wiring capacitance; the reference and the
 output buffer are schematics. signoff/goolic.toml and signoff/ifc_core.toml both ended
-SIGNOFF PASS: every row is met and signoff/pending holds only the second range, a part of
-later work that no row judges. doc/datasheet.rst gathers the figures with their sources.
+SIGNOFF PASS: every row is met. signoff/pending holds the second range, a part of later
+work that no row judges, and the CI run's CPU time, over the project's 200 minutes.
+doc/datasheet.rst gathers the figures with their sources.
 
 | row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) | bench |
 |---|---|---|---|---|---|
-| R1 INL, end-point fit, 20 nA to 2 uA | <= 2 %FS | 0.11 % | 0.14 % | 0.22 % | inl |
-| S1 INL stretch | <= 0.5 %FS | 0.11 % | 0.14 % | 0.22 % | inl |
-| S2 INL at 1.0 V | <= 2 %FS | 0.15 % | 0.16 % | 0.17 % | inl at vdd = 1.0 |
-| R2 frequency at 200 nA over 1.08 to 1.32 V | <= 3 % | 0.23 % | 0.17 % | 0.67 % | supply |
-| R3 mismatch, 40 fixed seeds, 200 nA | within 10 %, all oscillate | | worst 2.53 %, all 40 oscillate | | mismatch |
-| R4 first period after enable, 20 nA | <= 1.5 periods | 0.345-1.361 | 0.346-1.356 | 0.335-1.349 | startup (29 cases) |
-| R5 supply current at 2 uA | <= 30 uA | 25.6 uA (parked 19.9 uA) | | | power |
-| full scale at 2 uA | 9 to 11 MHz, tt only | 10.00 MHz | 8.06 MHz (informs) | 12.65 MHz (informs) | convert |
-| code error of each of three windows | <= 1 count | 0.00 | 0.06 | 0.35-0.65 | convert |
-| full-scale code in the product's window | <= 59,999 | 29,302 | 23,620 | 37,049 | convert |
+| R1 INL, end-point fit, 20 nA to 2 uA | <= 2 %FS | 0.13 % | 0.17 % | 0.26 % | inl |
+| S1 INL stretch | <= 0.5 %FS | 0.13 % | 0.17 % | 0.26 % | inl |
+| S2 INL at 1.0 V | <= 2 %FS | 0.18 % | 0.19 % | 0.20 % | inl at vdd = 1.0 |
+| R2 frequency at 200 nA over 1.08 to 1.32 V | <= 3 % | 0.35 % | 0.09 % | 0.84 % | supply |
+| R3 mismatch, 40 fixed seeds, 200 nA | within 10 %, all oscillate | | worst 3.03 %, all 40 oscillate | | mismatch |
+| R4 first period after enable, 20 nA | <= 1.5 periods | 0.341-1.358 | 0.339-1.352 | 0.332-1.344 | startup (29 cases) |
+| first period after enable, 200 nA (project row) | <= 1.5 periods | 0.343-1.353 | 0.340-1.349 | 0.344-1.362 | startup at iin = 200n (25 cases) |
+| first period after enable, 2 uA (project row) | <= 1.5 periods | 0.359-1.359 | 0.352-1.377 | 0.350-1.351 | startup at iin = 2u (21 cases) |
+| R5 supply current at 2 uA | <= 30 uA | 25.7 uA (parked 19.9 uA) | | | power |
+| full scale at 2 uA | 9 to 11 MHz, tt only | 9.84 MHz | 7.95 MHz (informs) | 12.40 MHz (informs) | convert |
+| code error of each of three windows | <= 1 count | 0.16 | 0.05 | 0.40 | convert |
+| full-scale code in the product's window | <= 59,999 | 28,829 | 23,288 | 36,327 | convert |
 | start-up of the reference and the ring | started | all started | all started | all started | bias_start (6 cases) |
 | largest loop gain of the reference | <= -6 dB | -10.70 dB | -10.88 dB | -10.54 dB | bias_loop |
-| core alone, frequency at 2 uA (ifc_core.toml) | 7 to 14 MHz | 10.00 MHz | 8.06 MHz | 12.64 MHz | core |
-| R6 model against transistors, five currents | <= 2 % | 0.58 % | 0.60 % | 0.91 % | model |
+| core alone, frequency at 2 uA (ifc_core.toml) | 7 to 14 MHz | 9.84 MHz | 7.95 MHz | 12.39 MHz | core |
+| R6 model against transistors, five currents | <= 2 % | 0.55 % | 0.67 % | 1.05 % | model |
 | R7 counter bench, failed checks | 0 | 0 (3 listed misses at 0 A) | | | counter_bench |
 | R7 outputs X or Z after reset | 0 | 0 | | | counter_reset |
 | R7 worst slack at 50 MHz, slow and fast, 5 % derate, routed | > 0 ns | 0.121 ns (hold at fast; setup 16.38 ns at slow) | | | counter_flow |
 | R7 routing and DRC violations of the routed counter | 0 | 0 | | | counter_flow |
 
-The startup bench's lowest ratios (0.345, 0.346 and 0.335 at tt, slow and fast) come
-from a 2 ns EN-low pulse at T/6. CLK shows a runt edge when EN returns while Y2 is still
-high, and the bench counts it (doc/notes/startup_runt_clk_edge.md). The counter marks
-that window not valid. The highest ratio is the long park's.
+The specification's start-up sentence names no current, while row R4 judges 20 nA, so
+the project row startup_high_current (signoff/goolic.toml) holds the same limit at
+200 nA and 2 uA. The startup bench's lowest ratios (0.33 to 0.36) come from a 2 or 5 ns
+EN-low pulse at T/6. CLK shows a runt edge when EN returns while Y2 is still high, and
+the bench counts it (doc/notes/startup_runt_clk_edge.md). The counter marks that window
+not valid. The highest ratio is the long park's at 20 nA and 200 nA, and a 2 ns pulse's
+just after RAMP2's release at 2 uA (tt and slow), where the ring must first be parked.
 
 ### Design targets
 
 The design carries tighter targets than the rows. Every figure here is extracted (x):
 the whole run above, except the stage's, which come from `signoff sim
-signoff/goolic.toml stage --corner C` on 2026-12-25 (the stage has not changed since;
-the park memory's clear has).
+signoff/goolic.toml stage --corner tt,slow,fast` on 2026-12-27 at commit 67ed34b.
 
 | target | tt | slow | fast | met |
 |---|---|---|---|---|
-| INL <= 1 %FS at every corner | 0.11 x | 0.14 x | 0.22 x | yes |
-| stretch INL <= 0.5 %FS | 0.11 x | 0.14 x | 0.22 x | yes |
-| stage trip overshoot <= 15 mV at 2 uA | 12.5 x | 11.5 x | 14.0 x | yes |
-| residual loop delay <= 0.4 ns at 2 uA | 1.35 x | 2.19 x | 0.97 x | no, by choice (below) |
-| supply shift <= 1.5 % | 0.23 x | 0.17 x | 0.67 x | yes |
-| mismatch, worst of 40 <= 5 % | | 2.53 x | | yes |
-| start-up <= 1.35 periods in every case | 1.361 x | 1.356 x | 1.349 x | no (long park, below) |
-| supply current <= 24 uA at tt | 25.6 x | | | no (below) |
+| INL <= 1 %FS at every corner | 0.13 x | 0.17 x | 0.26 x | yes |
+| stretch INL <= 0.5 %FS | 0.13 x | 0.17 x | 0.26 x | yes |
+| stage trip overshoot <= 15 mV at 2 uA | 12.7 x | 11.6 x | 14.2 x | yes |
+| residual loop delay <= 0.4 ns at 2 uA | 1.02 x | 1.70 x | 0.79 x | no, by choice (below) |
+| supply shift <= 1.5 % | 0.35 x | 0.09 x | 0.84 x | yes |
+| mismatch, worst of 40 <= 5 % | | 3.03 x | | yes |
+| start-up at 20 nA <= 1.35 periods in every case | 1.358 x | 1.352 x | 1.344 x | no (long park, below) |
+| start-up at 200 nA and 2 uA <= 1.40 periods in every case | 1.359 x | 1.377 x | 1.362 x | yes |
+| supply current <= 24 uA at tt | 25.7 x | | | no (below) |
 | largest loop gain of the reference <= -10 dB | -10.70 x | -10.88 x | -10.54 x | yes |
-| model against transistors <= 1 % | 0.58 | 0.60 | 0.91 | yes |
+| model against transistors <= 1 % | 0.55 | 0.67 | 1.05 | no at fast (below) |
 | counter slack >= 5 ns at 50 MHz | | setup 16.38, hold 0.36 ns | setup 18.38, hold 0.12 ns | setup yes, hold no (below) |
 
 - Residual delay. R_comp is sized for the least INL, not for a zero residual: the trip
@@ -113,15 +119,22 @@ the park memory's clear has).
   raised the INL (doc/notes/residual_delay_target.md).
 - Supply current. Three attempts (doc/notes/supply_current_target.md): the hold current
   halved to 2.5 uA was kept; half a PL unit a stage and load units at 2 uA were dropped
-  because they cost V_T matching and overshoot. Best figure 25.6 uA.
-- Start-up. The long park ends its first period at 1.361, 1.356 and 1.349 T (tt, slow,
-  fast), against 1.341 and 1.336 on the schematic at tt and fast. The park memory's slow
-  clear (doc/notes/startup_short_park_ramp1.md) added about 30 ns, 0.003 T at 20 nA, and
-  the drawn core's wiring most of the rest. No attempt beyond that was made, and the
-  row's limit (1.5) holds at every corner and crossing.
-- Model agreement. The model's error lies within 1 % at every corner, largest at fast,
-  where the ramp's slope per unit of input current moves by about 1 % between the fit
-  currents (the model bench's fit runs), which the model's form does not carry.
+  because they cost V_T matching and overshoot. Best figure 25.6 uA, 25.7 uA since the
+  start-up change.
+- Start-up at 20 nA. The long park ends its first period at 1.358, 1.352 and 1.344 T (tt,
+  slow, fast), 0.01 to 0.02 T over the ideal 4/3, and the 1.35 target is missed at tt
+  and slow by less than 0.01 T. At 2 uA the long park ends at 1.345 T at tt, 1.2 ns over
+  4/3, so the park's release is fast (doc/notes/startup_full_scale_late_release.md).
+  The 0.02 T at 20 nA, about 200 ns, lies in the first ramps after the park; it was not
+  analysed further and no attempt was made on it. The row's limit (1.5) holds at every
+  corner and crossing.
+- Model agreement. The model's error is largest at fast, 1.05 % at 20 nA, where the model
+  runs fast. At fast the ramp's slope per unit of input current also moves by about 1 %
+  between the fit currents (the model bench's fit runs), which the model's form does not
+  carry. Before the start-up change the same bench read 0.91 % at fast. The preset
+  boost's PMOS leaks about 0.18 nA into each ramp at ff and 70 C (an operating point of
+  the device alone), 0.9 % of 20 nA, which the model takes in only through its offset;
+  how much of the 0.14 % it explains was not separated out.
 - Counter slack. Setup meets 5 ns by far at both corners. Hold is the worst slack, 0.12
   ns at fast against the flow's hold margin of 0.1 ns; a 5 ns hold margin would put about
   5 ns of delay cells on every register-to-register path and buys nothing at 50 MHz.
@@ -131,8 +144,9 @@ the park memory's clear has).
 ### Schematic against extracted
 
 The same benches on the schematics (`signoff sim signoff/goolic.toml BENCH --corner C
---schematic`, 2026-12-26, commit 7c60ac5) and on the extracted core (x: the whole run
-above; the stage bench on 2026-12-25). The schematics carry no wiring since the core was
+--schematic`, 2026-12-26, commit 7c60ac5) and on the extracted core (x: the whole run of
+91618b9; the stage bench on 2026-12-25). Both predate the start-up change (the R_comp
+bypass, the fast clear and the preset boost) and were not run again. The schematics carry no wiring since the core was
 drawn, so their loop delay is shorter and R_comp, sized on the extracted core,
 overcompensates them; that is most of the schematic's INL.
 
@@ -177,16 +191,16 @@ planted circuit fault, which is why the terms are measured
 
 | corner | C_VT | Q_OVERSHOOT | T_DELAY | I_OFFSET | fit error | err_pct (R6) |
 |---|---|---|---|---|---|---|
-| tt | 65.57 fC | 2.27 fC | -1.15 ns | 1.99 nA | 0.65 % | 0.58 % |
-| slow | 81.04 fC | 2.50 fC | -1.08 ns | 1.56 nA | 0.60 % | 0.60 % |
-| fast | 51.31 fC | 2.23 fC | -0.95 ns | 1.27 nA | 0.75 % | 0.91 % |
+| tt | 66.52 fC | 2.28 fC | -1.07 ns | 1.99 nA | 0.62 % | 0.55 % |
+| slow | 82.13 fC | 2.49 fC | -1.02 ns | 1.55 nA | 0.66 % | 0.67 % |
+| fast | 52.17 fC | 2.26 fC | -0.86 ns | 1.40 nA | 0.79 % | 1.05 % |
 
 The mismatch terms come from the slow corner's 40 transistor samples, in which the
 mismatch bench also prints every stage's trip level and every ramp's slope.
-`make mismatch-sigma` reruns them and model/mismatch_sigma.py gives SIGMA_VT = 1.45 %
-(the trip level's sigma with the kit's cmim matching, 0.10 % for a 98 um2 capacitor) and
-SIGMA_COPY = 0.48 % (each mirror unit, from the differences between the three ramps'
-slopes, less the capacitors' share). `make model-mismatch` runs 200 draws of the model.
+`make mismatch-sigma` reruns them, and model/mismatch_sigma.py on the whole run's 40
+samples gives SIGMA_VT = 1.44 % (the trip level's sigma with the kit's cmim matching,
+0.10 % for a 98 um2 capacitor) and SIGMA_COPY = 0.43 % (each mirror unit, from the
+differences between the three ramps' slopes, less the capacitors' share). `make model-mismatch` runs 200 draws of the model.
 The datasheet gives the results (doc/datasheet.rst).
 
 ### The counter's benches and flow
@@ -197,7 +211,7 @@ codes at five currents against f x window within one count, a dead clock, a cloc
 stops mid-window and restarts, EN low at five places in and around a window (VALID as
 the RTL defines it), an over-range clock that saturates and never wraps, and 0 A, a
 converter clock slower than the bench clock. At 0 A the counter is outside its
-one-count promise, and its code error is a listed miss (codes 27, 27, 27 against 29.67 counts of f x window). The reset test
+one-count promise, and its code error is a listed miss (codes 27, 26, 26 against 29.14 counts of f x window with the model's present defaults, `make counter-bench` at commit 67ed34b). The reset test
 (tb/goolic_counter_reset_tb.sv) counts the output bits that are X or Z after three kinds
 of reset, with the converter clock running and dead.
 
@@ -226,8 +240,8 @@ bug, applied by signoff to a copy of the project.
 | fault | slip | caught by | in the whole run |
 |---|---|---|---|
 | counter_saturation_lost | the counter's saturation term dropped from its count enable (RTL) | counter_bench | spec:counter_bench: 2 (at most 0) at tt |
-| stage_load_on_input | the core's PL pin wired to IIN at the top level (goolic.spice), so the stages' loads copy the input | model_agreement | spec:model_agreement: 13.14 % (at most 2) at fast; 3 values from 8.378 to 13.14, 3 outside |
-| startup_never_released | the reference's start-up release XMS2 with its gate on VSS (ifc_bias, a schematic) | supply_shift | spec:supply_shift: 21.47 % (at most 3) at slow; 3 values from 19.18 to 21.47, 3 outside |
+| stage_load_on_input | the core's PL pin wired to IIN at the top level (goolic.spice), so the stages' loads copy the input | model_agreement | spec:model_agreement: 12.36 % (at most 2) at fast; 3 values from 7.984 to 12.36, 3 outside |
+| startup_never_released | the reference's start-up release XMS2 with its gate on VSS (ifc_bias, a schematic) | supply_shift | spec:supply_shift: 21.39 % (at most 3) at slow; 3 values from 19.17 to 21.39, 3 outside |
 | no_substrate_ties | the row blocks of the core drawn without their substrate-tie rows (layout script) | own LU.b check (make rules) | the command exited with 2 and printed 'own rules: FAIL (LU.b' |
 
 ### Scripts
@@ -251,13 +265,13 @@ route because the kit's PCells pass its DRC deck as drawn; the same devices from
 Tcl generators failed it (Metal2 area at the contacts, contact bars of rppd, rppd
 without its EXTBlock layer). The script is Python because KLayout's scripting is Python
 or Ruby, not Tcl. It places devices from tables and draws straight wires to named
-tracks; it has no router and writes no schematic. The core is 12,350 um2.
+tracks; it has no router and writes no schematic. The core is 141.1 x 96.4 um, 13,602 um2.
 
 - The mirror is one row of eight 3u/12u fingers and two dummies, common-centroid with
   the diode's fingers at the centre.
 - One stage is drawn once and placed three times in one orientation, so the three sense
   NMOSs and their load chains sit side by side. The ramps reach the mirror over a bus of
-  equal routes (127.4 um each outside the cells).
+  equal routes (132.9 um each outside the cells).
 - Every row carries its substrate or well ties; the own check measures the farthest N+
   area from a tie. Ports are labelled on metal.
 
@@ -275,10 +289,11 @@ its tests (`tests/test_own_rules.py`) use small layouts with known answers
 `make crossings` runs the benches that carry rows (inl, supply, startup, bias_start,
 bias_loop, and the drawn core's own core bench) at the crossings of the specification's
 ranges, outside CI: ff at 1.08 V and 70 C, ss with bcs passives, ff with wcs passives.
-doc/crossings.rst holds the commands and the results. Every row is met there. The worst
-INL of any corner is the ff and wcs crossing's, 1.76 % against the 2 % row and over the
-1 % target, because R_comp C, 21 % long with wcs passives, overcompensates the fast
-transistors at full scale and no longer empties within the hold.
+doc/crossings.rst holds the commands and the results, including the startup bench at
+200 nA and 2 uA (highest 1.379 T, ss_bcs). Every row is met there. The worst INL of any
+corner is the ff and wcs crossing's, 1.58 % against the 2 % row and over the 1 % target,
+because R_comp C, 21 % long with wcs passives, overcompensates the fast transistors at
+full scale and no longer empties within the hold.
 
 ## Commands
 
@@ -307,21 +322,21 @@ WINDOW_CYCLES, whose default is the product's 96), runs three windows and judges
 code against its own window. The counter needs its clock faster than the bench clock,
 so `make convert` sets the bench clock to 0.75 of the expected converter clock. The
 rows that signoff prints beside it are judged at 2 uA; at another current `full_scale`
-reads "missed" and only informs. Runs on the extracted core at tt (2026-12-26, commit
-1193ff4, with the three runs at once):
+reads "missed" and only informs. Runs on the extracted core at tt (2026-12-27, commit
+67ed34b, with the three runs at once):
 
 | IIN | bench clock | f_CLK | codes | code error | fs_counts | CPU minutes |
 |---|---|---|---|---|---|---|
-| 20 nA | 80.6 kHz | 111.2 kHz | 8, 8, 9 | 0.27, 0.27, 0.73 | 326 | 4.6 |
-| 200 nA | 755.6 kHz | 1.021 MHz | 8, 8, 8 | 0.10, 0.10, 0.10 | 2,990 | 4.2 |
-| 2 uA | 7.506 MHz | 10.00 MHz | 8, 8, 8 | 0.00, 0.00, 0.00 | 29,302 | 3.8 |
+| 20 nA | 80.6 kHz | 109.5 kHz | 8, 8, 8 | 0.15, 0.15, 0.15 | 321 | 4.5 |
+| 200 nA | 755.6 kHz | 1.006 MHz | 8, 8, 8 | 0.02, 0.02, 0.02 | 2,946 | 4.3 |
+| 2 uA | 7.506 MHz | 9.840 MHz | 8, 8, 8 | 0.13, 0.13, 0.13 | 28,829 | 3.7 |
 
 At 0 A the input is not dead. The sensing path's 500 Mohm sits across the mirror's
-diode, so about 1.9 nA flows at tt and the ring runs at 9.66 kHz (offset bench, `make
-offset`, extracted core, 2026-12-26; doc/notes/offset_zero_input.md). That is below the
+diode, so about 1.9 nA flows at tt and the ring runs at 9.51 kHz (offset bench, `make
+offset`, extracted core, 2026-12-27; doc/notes/offset_zero_input.md). That is below the
 product's 32.768 kHz bench clock, which the counter assumes its clock exceeds. In the
-product's window f x window is 28.3 counts, and the counter reads a few counts fewer
-(the counter bench's 0 A case, a listed miss, codes 27, 27, 27 against 29.67 counts of f x window). A code of a few tens, not 0,
+product's window f x window is 27.9 counts, and the counter reads a few counts fewer
+(the counter bench's 0 A case, a listed miss, codes 27, 26, 26 against 29.14 counts of f x window). A code of a few tens, not 0,
 therefore means no input. `make convert IIN=0` runs 6.4 us, in which the ring makes
 no whole period; it says so, prints the three window codes (0), and prints no frequency
 and no code error.

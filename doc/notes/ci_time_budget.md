@@ -33,6 +33,7 @@ the longest group's, and its CPU minutes about twice to three times that.
 | I | 91618b9 | 1,641 s | 1,628 s | 196 min |
 | J | dfc7c0d | 1,563 s | 1,554 s | 188 min |
 | K | 32f5015 | 1,703 s | 1,690 s | 207 min |
+| L | ffa786f | 1,745 s | 1,737 s | 221 min |
 
 Run A had the bias_start deck in one piece (one ngspice a corner, 15 to 21 minutes), the
 inl bench at 27 periods a point and supply at 26. Run B had inl stopping each point
@@ -63,6 +64,14 @@ and fits the model at four currents. Run J changed only documents and plots agai
 figures. Run K shared the end-point fit between the INL figure and its plot, which
 left every figure as it was; it took 140 s more than J with 19 minutes more CPU time for
 the same work, so a whole run here can land 2 to 3 minutes either side of 27 minutes.
+
+Run L added the startup bench at 200 nA and 2 uA at the three corners (row
+startup_high_current), six runs of 3.5 to 5.5 minutes that start after every locked row
+has started, near 1,190 s, and end by 1,554 s, before the faults. The reference's K = 32
+side became one device of 32 fingers in the same run, which left the inl runs at 8.9 to
+10.8 minutes against 9.2 to 10.3 in run I. The run stayed within 30 minutes but took
+221 CPU minutes, over the 200 that a 2-core machine needs to land within its 120 minutes
+(signoff/pending).
 
 ## Run B, per bench and corner
 
@@ -202,6 +211,47 @@ ended last, 12 s after the converter's configuration.
 | fault startup_never_released (supply) | tt | 1456 | 1584 | 2.1 |
 | fault startup_never_released (supply) | fast | 1583 | 1626 | 0.7 |
 
+## Run L, per bench and corner
+
+| bench | corner | start (s) | end (s) | minutes |
+|---|---|---|---|---|
+| inl | fast | 0 | 542 | 9.0 |
+| inl | fast_vdd_1.0 | 0 | 540 | 9.0 |
+| inl | slow | 0 | 646 | 10.8 |
+| inl | slow_vdd_1.0 | 0 | 624 | 10.4 |
+| inl | tt | 0 | 605 | 10.1 |
+| inl | tt_vdd_1.0 | 0 | 588 | 9.8 |
+| supply | slow | 0 | 105 | 1.7 |
+| supply | tt | 0 | 91 | 1.5 |
+| supply | fast | 91 | 155 | 1.1 |
+| mismatch | slow, 40 samples | 105 | 713 | 10.1 |
+| startup | tt | 641 | 1186 | 9.1 |
+| startup | slow | 642 | 1210 | 9.5 |
+| startup | fast | 646 | 1124 | 8.0 |
+| power | tt | 649 | 882 | 3.9 |
+| model | tt | 652 | 745 | 1.6 |
+| model | slow | 674 | 782 | 1.8 |
+| model | fast | 695 | 785 | 1.5 |
+| convert | tt | 713 | 1182 | 7.8 |
+| convert | slow | 745 | 1130 | 6.4 |
+| convert | fast | 782 | 1298 | 8.6 |
+| bias_start | tt | 785 | 1273 | 8.1 |
+| bias_start | slow | 882 | 1306 | 7.1 |
+| bias_start | fast | 1124 | 1510 | 6.4 |
+| bias_loop | tt | 1130 | 1132 | 0.0 |
+| bias_loop | slow | 1132 | 1135 | 0.1 |
+| bias_loop | fast | 1135 | 1138 | 0.0 |
+| counter_bench | tt | 1138 | 1168 | 0.5 |
+| counter_reset | tt | 1168 | 1170 | 0.0 |
+| counter_flow | tt | 1170 | 1337 | 2.8 |
+| startup | tt iin=200n | 1183 | 1510 | 5.5 |
+| startup | tt iin=2u | 1186 | 1452 | 4.4 |
+| startup | slow iin=200n | 1210 | 1530 | 5.3 |
+| startup | slow iin=2u | 1273 | 1509 | 3.9 |
+| startup | fast iin=200n | 1298 | 1554 | 4.3 |
+| startup | fast iin=2u | 1306 | 1516 | 3.5 |
+| faults (counter_bench, model, supply) | their corners | 1555 | 1737 | 3.0 |
+
 ## What set the changes
 
 - inl is a third of the CPU time. Each point must average at least 20 periods after two
@@ -228,3 +278,14 @@ ended last, 12 s after the converter's configuration.
   (doc/notes/timestep_study.md); the 1 ms ramp and the startup bench keep C x 2 mV / I.
 - signoff/ifc_core.toml runs at nice 19, so its runs take the cores that the
   converter's configuration leaves idle while its last bench and the faults run.
+
+## Over 200 CPU minutes
+
+Run L's 221 CPU minutes stand in signoff/pending. The largest shares, from its run
+folders: the inl bench's six runs (about 59 wall minutes, two of them the locked 1.0 V
+stretch row at each corner), the startup bench's nine runs (about 54), bias_start (its
+four groups took 488, 433, 404 and 180 s at tt alone, about 25 CPU minutes a corner),
+the mismatch bench's 41 runs (about 25) and convert (about 23). The levers not yet taken
+are fewer averaged periods in inl (a new study against doc/notes/inl_periods_study.md)
+and shorter bias_start groups. Merging the reference's 32 units into one device did not
+show in the run's times.

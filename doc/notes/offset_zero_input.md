@@ -20,16 +20,15 @@ resistor's current at the parked operating point, v(IIN) / 500 Mohm, as 16 perio
 2.6e-13 s A, and echoes it (offset_stop). f is averaged over at least 10 whole periods
 after the first two CLK rises, and the window length is read from the counter RTL.
 
-All five runs are from one command on 2026-12-26, with the offset bench added in the
-working tree. The three tt runs started at commit 01c23d2 and the slow and fast runs at
-1752d98, which changed no file under spice/, layout/ or rtl/:
+All five runs are from one command on 2026-12-27 at commit 67ed34b (the circuits of the
+whole CI run of ffa786f):
 
     make offset
     # signoff sim signoff/goolic.toml offset --corner tt --at vdd=1.08,1.2,1.32 -j 2 --out build/offset/tt
     # signoff sim signoff/goolic.toml offset --corner slow,fast -j 2 --out build/offset/corners
 
-Two runs went at once, 310 to 354 s each, 1,004 s of wall time and 1,662 s of CPU time in
-all.
+Two runs went at once on a machine that was running other simulations too, 1,452 s of
+wall time and 1,705 s of CPU time in all.
 
 ## Results
 
@@ -38,28 +37,30 @@ the parked operating point, read back from the stop time that the deck echoes.
 
 | corner | VDD | f(0) | f(20 nA) | I_off | resistor's current | code at 0 A | code at 20 nA |
 |---|---|---|---|---|---|---|---|
-| tt, 27 C | 1.08 V | 8.460 kHz | 110.291 kHz | 1.662 nA | 1.702 nA | 24.79 | 323.12 |
-| tt, 27 C | 1.2 V | 9.657 kHz | 111.155 kHz | 1.903 nA | 1.934 nA | 28.29 | 325.65 |
-| tt, 27 C | 1.32 V | 10.823 kHz | 112.139 kHz | 2.136 nA | 2.167 nA | 31.71 | 328.53 |
-| slow (ss, 0 C, wcs) | 1.08 V | 6.433 kHz | 88.478 kHz | 1.568 nA | 1.559 nA | 18.85 | 259.21 |
-| fast (ff, 70 C, bcs) | 1.32 V | 10.441 kHz | 136.150 kHz | 1.661 nA | 2.351 nA | 30.59 | 398.88 |
+| tt, 27 C | 1.08 V | 8.372 kHz | 108.75 kHz | 1.668 nA | 1.702 nA | 24.53 | 318.61 |
+| tt, 27 C | 1.2 V | 9.512 kHz | 109.54 kHz | 1.902 nA | 1.934 nA | 27.87 | 320.92 |
+| tt, 27 C | 1.32 V | 10.652 kHz | 110.44 kHz | 2.135 nA | 2.167 nA | 31.21 | 323.55 |
+| slow (ss, 0 C, wcs) | 1.08 V | 6.355 kHz | 87.365 kHz | 1.569 nA | 1.559 nA | 18.62 | 255.95 |
+| fast (ff, 70 C, bcs) | 1.32 V | 11.366 kHz | 134.50 kHz | 1.846 nA | 2.351 nA | 33.30 | 394.03 |
 
 - The offset is 8 to 11 % of the lowest input current, so a reading at 20 nA must have
   it taken off. At tt it follows the resistor's current to within 0.04 nA.
-- At tt the offset moves by 1.98 nA/V, which is the resistor's 2 nA/V. Over 1.08 to
-  1.32 V that is 0.47 nA, or 2.4 % of a 20 nA reading, and the 0 A code moves from 24.8
-  to 31.7 counts (29 counts/V). An offset calibrated at 1.2 V is therefore off by up to
+- At tt the offset moves by 1.95 nA/V, close to the resistor's 2 nA/V. Over 1.08 to
+  1.32 V that is 0.47 nA, or 2.3 % of a 20 nA reading, and the 0 A code moves from 24.5
+  to 31.2 counts (28 counts/V). An offset calibrated at 1.2 V is therefore off by up to
   0.24 nA at the ends of the supply range.
-- At fast the offset is 0.69 nA below the resistor's current. We read this as leakage at
+- At fast the offset is 0.51 nA below the resistor's current. We read this as leakage at
   ff and 70 C that takes current from the ramps, which also fits the 20 nA frequency
   falling with temperature at fast (doc/notes/gain_drift.md). It was not isolated
-  further.
+  further. Before the start-up change the gap was 0.69 nA; the preset boost's PMOS, off
+  but on every ramp, leaks about 0.18 nA into each at ff and 70 C (an operating point of
+  the device alone), which accounts for most of the difference.
 
 ## The code at 0 A
 
 The counter assumes that its clock runs faster than the bench clock (32.768 kHz in the
 product), so that its counter has stopped before a read and has left its clear before
-the next window (rtl/goolic_counter.sv). At 0 A the ring runs at 6.4 to 10.8 kHz at
+the next window (rtl/goolic_counter.sv). At 0 A the ring runs at 6.4 to 11.4 kHz at
 every corner and supply, below that clock. The codes above are f x 96 / 32768 Hz, and
 the counter itself reads fewer: its Icarus smoke test at 9.74 kHz reads 25 or 26 against
 28.5 computed (README). We did not run the counter at these frequencies. A code of a

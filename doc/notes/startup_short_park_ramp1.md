@@ -18,11 +18,10 @@ about a quarter of V_T, from where it charged on. At the other phases the parked
 has to be made first (the weak preset lifts RAMP2 in tens of nanoseconds), so PARK lasts
 long enough to empty C through R_comp.
 
-**Fix.** The memory is now cleared through a slow PMOS: XQRE, the EN-gated half of the
-clear path in spice/ifc_core.spice and layout/ifc_core.py, went from 0.5u/0.13u to
-0.15u/8u, so the clear takes about 30 ns and PARK outlasts 5 R_comp C even when the
-pattern is already there. The startup bench on the extracted core
-(`signoff sim signoff/goolic.toml startup --corner C`, 2026-12-26) then gave, for pulses
-of 2 / 5 / 10 ns at 5T/6, 1.343 / 1.343 / 1.343 at tt, 1.343 / 1.343 / 1.343 at slow and
-1.340 / 1.340 / 1.340 at fast, against 1.252 / 1.287 / 1.317 at tt before. The long park
-moved from 1.357 to 1.361 at tt, since the ring now starts about 30 ns later.
+**Fix.** The memory was first cleared through a slow PMOS (XQRE 0.15u/8u), so the clear
+took about 30 ns and PARK outlasted 5 R_comp C even when the pattern was already there.
+The startup bench on the extracted core (`signoff sim signoff/goolic.toml startup --corner
+tt`, 2026-12-26) then gave 1.343 / 1.343 / 1.343 for pulses of 2 / 5 / 10 ns at 5T/6,
+against 1.252 / 1.287 / 1.317 before. That fixed delay made the first period at 2 uA end
+at 1.78 T, so it was replaced by an NMOS across R_comp that empties C within about a
+nanosecond of PARK, and the clear is now fast (doc/notes/startup_full_scale_late_release.md).
