@@ -31,6 +31,9 @@ three corners:
      - 70 C
      - wcs
 
+ff_wcs was run at 1.32 V only. ff with wcs passives at 1.08 V and 70 C is not among the
+crossings run here.
+
 signoff/crossings/goolic_crossings.toml holds these corners and rows of its own that
 carry the specification's limits, on the same cells as CI (the core extracted, the
 reference and the buffer as schematics). Its startup row at 200 nA and 2 uA is the

@@ -41,7 +41,10 @@ Pins
      - 1.08 to 1.32 V
    * - IIN
      - input
-     - sensed current, sunk from the pin; the pin sits at VDD - V_SG(I), 0.5 to 0.9 V
+     - sensed current, sunk from the pin; the pin sits at VDD - V_SG(I). From 2 uA to
+       20 nA, parked with the sensing path: 0.55 to 0.89 V at tt, 0.38 to 0.70 V at
+       slow and 0.73 to 1.09 V at fast (startup bench, CI run). The sink needs that
+       compliance.
    * - EN
      - input
      - high runs the ring; low parks it and holds CLK low
@@ -347,8 +350,11 @@ Over 200 fixed-seed draws of the model's mismatch terms (model), INL has a mean 
 and a worst of 0.099 %FS at tt, and 0.062 and 0.065 %FS at slow. Full scale spreads by
 0.88 % (sigma) at tt and 0.88 % at slow.
 
-Mismatch moves the gain, not the linearity: a draw scales each stage's third by its own
-factor at every current, which an end-point fit takes out.
+In the model, mismatch moves the gain, not the linearity: a draw scales each stage's
+third by its own factor at every current, which an end-point fit takes out. The model
+leaves out each stage's delay mismatch, so it does not give the spread of the
+transistors' INL. At ff with wcs passives, 1.08 V and 70 C, some transistor samples
+exceed 2 %FS.
 
 Temperature drift of gain
 -------------------------
@@ -460,10 +466,10 @@ noise.
   referral), against 82.6 mV of hysteresis, so noise makes no extra edge.
 - One crossing moves by about 3.0 ns at 20 nA and 30 ps at 2 uA, one period by 5.2 ns and
   52 ps (sigma_T / T about 5e-4).
-- Over the product's window the code spreads by about 0.01 counts at 20 nA and 0.09
-  counts at 2 uA (0.03 and 0.22 with the wider referral), under one count. Flicker below
-  1 kHz and the ramp current's own shot noise, of the same order, are not in the
-  estimate.
+- From the sense node alone, the code spreads over the product's window by about 0.01
+  counts at 20 nA and 0.09 counts at 2 uA (0.03 and 0.22 with the wider referral).
+- The input mirror's flicker noise is not in the estimate. Near full scale it spreads
+  the code by more than one count, so no total is given.
 
 Counter
 -------

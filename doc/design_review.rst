@@ -313,3 +313,8 @@ planted faults, and the notes named below hold the details.
      - serious
      - R_comp bypass while reset, fast clear, preset boost.
      - startup_high_current, 200 nA and 2 uA, every corner: at most 1.377 T (CI run of ffa786f).
+   * - RV-14
+     - slow, 2 uA: IIN at 0.38 V, below the datasheet's 0.5-0.9 V.
+     - serious (interface)
+     - datasheet: pin voltage per corner; noise and mismatch estimates state their omissions.
+     - startup's parked operating point, CI run of ffa786f.

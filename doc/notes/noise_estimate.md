@@ -57,9 +57,11 @@ steeper slope and 14 % less jitter.
 | periods in the window, M | 326 | 29,300 |
 | sigma_N, code spread | 0.011 counts (0.026) | 0.090 counts (0.22) |
 
-The figures in parentheses use in_noise_1g_mv_rms. In both columns the spread is below
-the counter's own quantisation of one count, and the hysteresis is 93 to 233 times
-the noise, so noise makes no extra edge.
+The figures in parentheses use in_noise_1g_mv_rms. In both columns the sense node's
+share of the spread is below the counter's own quantisation of one count, and the
+hysteresis is 93 to 233 times the noise, so noise makes no extra edge. The input
+mirror's flicker noise is not in the estimate, and near full scale it spreads the code
+by more than one count, so the code's total spread is not given.
 
 ## Not in the estimate
 
