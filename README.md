@@ -58,7 +58,8 @@ ffa786f on 2026-12-27 (1,745 s on 8 cores, 221 CPU minutes). The core (mirror, s
 simulated as extracted from its layout with wiring capacitance; the reference and the
 output buffer are schematics. signoff/goolic.toml and signoff/ifc_core.toml both ended
 SIGNOFF PASS: every row is met. signoff/pending holds the second range, a part of later
-work that no row judges, and the CI run's CPU time, over the project's 200 minutes.
+work that no row judges, and the CI run's CPU time, which lands either side of the
+project's 200 minutes (195 minutes in the run of 7d4e1e7, which printed the same figures).
 doc/datasheet.rst gathers the figures with their sources.
 
 | row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) | bench |

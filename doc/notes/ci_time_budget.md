@@ -34,6 +34,7 @@ the longest group's, and its CPU minutes about twice to three times that.
 | J | dfc7c0d | 1,563 s | 1,554 s | 188 min |
 | K | 32f5015 | 1,703 s | 1,690 s | 207 min |
 | L | ffa786f | 1,745 s | 1,737 s | 221 min |
+| M | 7d4e1e7 | 1,543 s | 1,534 s | 195 min |
 
 Run A had the bias_start deck in one piece (one ngspice a corner, 15 to 21 minutes), the
 inl bench at 27 periods a point and supply at 26. Run B had inl stopping each point
@@ -71,7 +72,9 @@ has started, near 1,190 s, and end by 1,554 s, before the faults. The reference'
 side became one device of 32 fingers in the same run, which left the inl runs at 8.9 to
 10.8 minutes against 9.2 to 10.3 in run I. The run stayed within 30 minutes but took
 221 CPU minutes, over the 200 that a 2-core machine needs to land within its 120 minutes
-(signoff/pending).
+(signoff/pending). Run M changed only documents and the model's default terms against
+run L, printed the same figures, and took 1,543 s and 195 CPU minutes: the same work
+lands either side of 200.
 
 ## Run B, per bench and corner
 
@@ -281,7 +284,8 @@ ended last, 12 s after the converter's configuration.
 
 ## Over 200 CPU minutes
 
-Run L's 221 CPU minutes stand in signoff/pending. The largest shares, from its run
+Runs L and M (221 and 195 CPU minutes for the same simulations) stand in
+signoff/pending, because the same work lands either side of 200. The largest shares, from its run
 folders: the inl bench's six runs (about 59 wall minutes, two of them the locked 1.0 V
 stretch row at each corner), the startup bench's nine runs (about 54), bias_start (its
 four groups took 488, 433, 404 and 180 s at tt alone, about 25 CPU minutes a corner),
